@@ -1,0 +1,93 @@
+* supply_step: 16 code centres, a 50 mV 1 ns supply step as each comparator is released
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.include ../build/cells/refbank.spice
+.include ../build/cells/copier.spice
+.include ../build/cells/stage_p.spice
+.include ../build/cells/stage_n.spice
+.include ../build/cells/bitlatch.spice
+.include ../spice/pixel_adc.spice
+.include harness.spice
+
+.param vdd=1.2
+.option method=gear reltol=1e-4 noopiter
+.csparam supply={vdd}
+
+
+* The supply steps up 50 mV as stages 1 and 3 are released and back down as
+* stages 2 and 4 are, each 2 ns after that stage's own release edge, so every
+* comparator decides on a moving supply. A first run without steps finds the
+* release edges.
+.param rise1=2u fall2=3u rise3=4u fall4=5u
+vsupply vdd 0 pwl(0 {vdd} {rise1} {vdd} {rise1+1n} {vdd+0.05} {fall2} {vdd+0.05} {fall2+1n} {vdd}
++ {rise3} {vdd} {rise3+1n} {vdd+0.05} {fall4} {vdd+0.05} {fall4+1n} {vdd})
+ireference vdd iref 1u
+.param current=31.25n hold_at=100n strobe_at=900n
+.include held_converter.spice
+
+.control
+save v(col_p1) v(col_p2) v(col_p3) v(col_p4) v(col_n1) v(col_n2) v(col_n3) v(col_n4)
+save xdut.xstage1.go xdut.xstage2.go xdut.xstage3.go xdut.xstage4.go
+let code_errors = 0
+let half = 0.5*supply
+
+foreach centre 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let amps = ($centre + 0.5) * 62.5n
+  alterparam current = $&amps
+
+  * release edges, no step
+  alterparam rise1 = 2u
+  alterparam fall2 = 3u
+  alterparam rise3 = 4u
+  alterparam fall4 = 5u
+  reset
+  tran 1n 960n
+  let release = vector(4)
+  let index = 0
+  foreach stage 1 2 3 4
+    let edge = 1
+    meas tran edge when v(xdut.xstage$stage.go)=half rise=1
+    let release[index] = edge + 2n
+    let index = index + 1
+  end
+  if release[3] > 0.5
+    echo "centre $centre: a stage was never released, so the step can't be placed"
+    let code_errors = code_errors + 1
+  else
+    alterparam rise1 = $&release[0]
+    alterparam fall2 = $&release[1]
+    alterparam rise3 = $&release[2]
+    alterparam fall4 = $&release[3]
+    reset
+    tran 1n 960n
+
+    * decode: an undecided stage reads 1 and every later stage 0
+    let reading = 0
+    let weight = 8
+    let open = 1
+    foreach stage 1 2 3 4
+      meas tran up find v(col_p$stage) at=950n
+      meas tran down find v(col_n$stage) at=950n
+      if open > 0.5
+        if up > half
+          let reading = reading + weight
+        else
+          if down < half
+            let reading = reading + weight
+            let open = 0
+          end
+        end
+      end
+      let weight = weight/2
+    end
+    echo "centre $centre reads $&reading with steps at $&release ns"
+    if reading <> $centre
+      let code_errors = code_errors + 1
+    end
+  end
+end
+
+print code_errors
+.endc
+.end

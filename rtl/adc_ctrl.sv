@@ -1,0 +1,93 @@
+// Conversion control and output decode for the pixel ADC, placed in the column periphery.
+// A rising hit sets hold and busy at once through a flop clocked by hit itself, and the
+// column clock then counts 20 edges after the synchronised hold before it strobes the bit
+// latches. On the next edge the decoded code is registered with data_valid, hold is cleared
+// so the copier tracks again, and busy stays up for three more clocks while it re-acquires.
+
+module adc_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       hit,
+    input  logic [4:1] p,
+    input  logic [4:1] n,
+    output logic       hold,
+    output logic       strobe,
+    output logic [3:0] data,
+    output logic       data_valid,
+    output logic       busy
+);
+
+    localparam int StrobeCount = 20;
+    localparam int ClearCycles = 3;
+
+    logic       clearing;
+    logic [1:0] clear_count;
+    logic [4:0] count;
+    logic       hold_meta;
+    logic       hold_sync;
+    logic       arm_n;
+    logic [3:0] decoded;
+
+    // hold set by the hit edge
+    // The flop stays in reset through the clear phase, so a hit while busy is ignored.
+    assign arm_n = rst_n & ~clearing;
+
+    always_ff @(posedge hit or negedge arm_n)
+        if (!arm_n)
+            hold <= 1'b0;
+        else
+            hold <= 1'b1;
+
+    assign busy = hold | clearing;
+
+    // hold synchroniser
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            hold_meta <= 1'b0;
+            hold_sync <= 1'b0;
+        end else begin
+            hold_meta <= hold;
+            hold_sync <= hold_meta;
+        end
+
+    // stage flags to code
+    // The first stage with neither flag reads 1 and every later stage reads 0.
+    always_comb begin
+        logic undecided;
+        undecided = 1'b0;
+        for (int stage = 1; stage <= 4; stage++) begin
+            decoded[4 - stage] = ~undecided & (p[stage] | ~n[stage]);
+            undecided = undecided | ~(p[stage] | n[stage]);
+        end
+    end
+
+    // sequence
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            count       <= '0;
+            strobe      <= 1'b0;
+            data        <= '0;
+            data_valid  <= 1'b0;
+            clearing    <= 1'b0;
+            clear_count <= '0;
+        end else begin
+            strobe     <= 1'b0;
+            data_valid <= 1'b0;
+
+            if (clearing) begin
+                clear_count <= clear_count + 2'd1;
+                if (clear_count == 2'(ClearCycles - 1))
+                    clearing <= 1'b0;
+            end else if (strobe) begin
+                data        <= decoded;
+                data_valid  <= 1'b1;
+                clearing    <= 1'b1;
+                clear_count <= '0;
+                count       <= '0;
+            end else if (hold_sync) begin
+                count  <= count + 5'd1;
+                strobe <= count == 5'(StrobeCount - 1);
+            end
+        end
+
+endmodule
