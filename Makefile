@@ -16,9 +16,9 @@ build/spiceinit/.spiceinit:
 	{ echo 'set num_threads=1'; echo 'set ng_nomodcheck'; \
 	  for model in $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $$model"; done; } > $@
 
-# whole converter with its logic at tt, eight hits
+# whole converter with its logic at tt, eight hits in four pairs side by side
 sim: all build/spiceinit/.spiceinit
-	cd benches && SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit ngspice -b hits.sp | grep -E '^(hit|code_errors|valid_ns|pixel_toggles|input_max_v)'
+	SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit $(PYTHON) scripts/hits.py
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -9,6 +9,7 @@
 .param vdd=1.2
 .param delta=31.25n
 .param hold_p=1a hold_n=1a
+.option method=gear reltol=1e-4 noopiter
 .csparam supply={vdd}
 
 * Both comparators released and decided. The loop gain comes from Blackman's
@@ -25,6 +26,10 @@ iprobe_p 0 xstage_p.x dc 0 ac 1
 iprobe_n 0 xstage_n.x dc 0 ac 0
 chold_p xstage_p.y 0 {hold_p}
 chold_n xstage_n.y 0 {hold_n}
+
+* decided levels, a hint for the operating point
+.param residue={delta < 0 ? 2*delta + 0.5u : 2*delta - 0.5u}
+.nodeset v(xstage_p.y)={delta < 0 ? vdd : 0} v(xstage_n.y)={residue > 0 ? vdd : 0}
 
 .control
 let worst = 180
@@ -60,7 +65,8 @@ foreach current -450n -250n -62.5n -31.25n 31.25n 62.5n 250n 450n
       let worst = margin
     end
   else
-    echo "stage_p, delta $current: loop gain $&loop_mag[0] at 1 kHz, no crossing"
+    let low_gain = loop_mag[0]
+    echo "stage_p, delta $current: loop gain $&low_gain at 1 kHz, no crossing"
   end
 
   * stage_n
@@ -92,7 +98,8 @@ foreach current -450n -250n -62.5n -31.25n 31.25n 62.5n 250n 450n
       let worst = margin
     end
   else
-    echo "stage_n, delta $current: loop gain $&loop_mag[0] at 1 kHz, no crossing"
+    let low_gain = loop_mag[0]
+    echo "stage_n, delta $current: loop gain $&low_gain at 1 kHz, no crossing"
   end
 end
 

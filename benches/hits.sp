@@ -15,26 +15,22 @@
 .param vdd=1.2
 .option method=gear reltol=1e-4 noopiter
 .csparam supply={vdd}
+.csparam first_code={first}
+.csparam second_code={second}
 
-* Hits at h1..h8 ns, codes 0 1 3 7 8 12 14 15. The second hit comes three
-* clocks after the first conversion's busy falls. The input moves to the next
-* code centre 930 ns after each hit, once hold has fallen.
-.param h1=213n h2=1345n h3=2598n h4=3851n h5=5104n h6=6357n h7=7610n h8=8863n
-.param step=930n lsb=62.5n
+* Two hits of the eight, at codes first and second; scripts/hits.py runs the
+* four pairs side by side and joins their figures. The second hit comes three
+* clocks after the first conversion's busy falls, so the copier has had just
+* those three clocks to re-acquire the new input.
+.param first=0 second=1
+.param h1=213n h2=1345n step=930n lsb=62.5n
 
 vsupply vdd 0 {vdd}
 vlogic vlogic 0 {vdd}
 vfront front 0 {vdd}
 ireference vdd iref 1u
 xfront iin 0 front front_end current=0
-isignal front iin pwl(0 {0.5*lsb}
-+ {h1+step} {0.5*lsb} {h1+step+1n} {1.5*lsb}
-+ {h2+step} {1.5*lsb} {h2+step+1n} {3.5*lsb}
-+ {h3+step} {3.5*lsb} {h3+step+1n} {7.5*lsb}
-+ {h4+step} {7.5*lsb} {h4+step+1n} {8.5*lsb}
-+ {h5+step} {8.5*lsb} {h5+step+1n} {12.5*lsb}
-+ {h6+step} {12.5*lsb} {h6+step+1n} {14.5*lsb}
-+ {h7+step} {14.5*lsb} {h7+step+1n} {15.5*lsb})
+isignal front iin pwl(0 {(first+0.5)*lsb} {h1+step} {(first+0.5)*lsb} {h1+step+1n} {(second+0.5)*lsb})
 
 * clock, reset and hit, 1 ns edges through 1 kOhm
 vclock clock_source 0 pulse(0 {vdd} 19.5n 1n 1n 19n 40n)
@@ -43,13 +39,7 @@ vreset reset_source 0 pwl(0 0 60n 0 61n {vdd})
 rreset reset_source reset_n 1k
 vhit hit_source 0 pwl(0 0
 + {h1-0.5n} 0 {h1+0.5n} {vdd} {h1+19.5n} {vdd} {h1+20.5n} 0
-+ {h2-0.5n} 0 {h2+0.5n} {vdd} {h2+19.5n} {vdd} {h2+20.5n} 0
-+ {h3-0.5n} 0 {h3+0.5n} {vdd} {h3+19.5n} {vdd} {h3+20.5n} 0
-+ {h4-0.5n} 0 {h4+0.5n} {vdd} {h4+19.5n} {vdd} {h4+20.5n} 0
-+ {h5-0.5n} 0 {h5+0.5n} {vdd} {h5+19.5n} {vdd} {h5+20.5n} 0
-+ {h6-0.5n} 0 {h6+0.5n} {vdd} {h6+19.5n} {vdd} {h6+20.5n} 0
-+ {h7-0.5n} 0 {h7+0.5n} {vdd} {h7+19.5n} {vdd} {h7+20.5n} 0
-+ {h8-0.5n} 0 {h8+0.5n} {vdd} {h8+19.5n} {vdd} {h8+20.5n} 0)
++ {h2-0.5n} 0 {h2+0.5n} {vdd} {h2+19.5n} {vdd} {h2+20.5n} 0)
 rhit hit_source hit 1k
 
 * control in the periphery, pixel at the end of 1 mm column lines
@@ -86,21 +76,15 @@ xload_busy busy 0 cparasitic c=20f
 .control
 save v(hit) v(pixel_hold) v(pixel_strobe) v(data3) v(data2) v(data1) v(data0) v(data_valid) v(busy) v(iin)
 * the kit's cells need steps of 0.25 ns or less, or the clock node stalls
-tran 0.25n 9.95u 0 0.25n
+tran 0.25n 2.45u 0 0.25n
 let half = 0.5*supply
 
 let code_errors = 0
 let valid_ns = 0
 let pixel_toggles = 0
-let expected = vector(8)
-let expected[0] = 0
-let expected[1] = 1
-let expected[2] = 3
-let expected[3] = 7
-let expected[4] = 8
-let expected[5] = 12
-let expected[6] = 14
-let expected[7] = 15
+let expected = vector(2)
+let expected[0] = first_code
+let expected[1] = second_code
 let hold_level = v(pixel_hold) gt half
 let strobe_level = v(pixel_strobe) gt half
 let count = length(hold_level)
@@ -109,7 +93,7 @@ let strobe_edges = abs(strobe_level[1,count-1] - strobe_level[0,count-2])
 let inner = time[1,count-1]
 
 let index = 0
-foreach hit 1 2 3 4 5 6 7 8
+foreach hit 1 2
   let hit_at = 1
   let valid_at = 1
   let read_at = 1

@@ -8,6 +8,7 @@
 
 .param vdd=1.2
 .param held=0
+.option method=gear reltol=1e-4 noopiter
 .csparam supply={vdd}
 
 * The held current stands in for the copier, so the diode carries Ib + held - Iref/2.

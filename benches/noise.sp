@@ -8,6 +8,7 @@
 .include ../build/cells/stage_n.spice
 
 .param vdd=1.2
+.option method=gear reltol=1e-4 noopiter
 .csparam supply={vdd}
 
 * Everything runs from the tracking operating point, because .op can't hold a

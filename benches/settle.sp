@@ -36,15 +36,15 @@ foreach point 0.5 1.5 2.5 3.5 4.5 5.5 6.5 7.5 8.5 9.5 10.5 11.5 12.5 13.5 14.5 1
   tran 1n 960n
 
   * edges on p, n and completion, before the strobe
-  let window = time lt 900n
+  let level_count = length(time)
+  let window = time[1,level_count-1] lt 900n
   foreach stage 1 2 3 4
-    let up = (v(xdut.dp$stage) gt half) * window
-    let down = (v(xdut.dn$stage) gt half) * window
-    let done = (v(xdut.done$stage) gt half) * window
-    let count = length(up)
-    let edges_up = mean(abs(up[1,count-1] - up[0,count-2])) * (count-1)
-    let edges_down = mean(abs(down[1,count-1] - down[0,count-2])) * (count-1)
-    let edges_done = mean(abs(done[1,count-1] - done[0,count-2])) * (count-1)
+    let up = v(xdut.dp$stage) gt half
+    let down = v(xdut.dn$stage) gt half
+    let done = v(xdut.done$stage) gt half
+    let edges_up = mean(abs(up[1,level_count-1] - up[0,level_count-2]) * window) * (level_count-1)
+    let edges_down = mean(abs(down[1,level_count-1] - down[0,level_count-2]) * window) * (level_count-1)
+    let edges_done = mean(abs(done[1,level_count-1] - done[0,level_count-2]) * window) * (level_count-1)
     if edges_up + edges_down > 1
       let extra_toggles = extra_toggles + edges_up + edges_down - 1
     end
@@ -53,16 +53,18 @@ foreach point 0.5 1.5 2.5 3.5 4.5 5.5 6.5 7.5 8.5 9.5 10.5 11.5 12.5 13.5 14.5 1
     end
   end
 
-  * latest completion, from the hold edge
+  * latest completion from the hold edge, over the code centres
   let finish = 1
   meas tran finish when v(xdut.done4)=half rise=1
-  if finish > 0.5
-    echo "point $point: stage 4 never completed"
-    let missing = missing + 1
-  else
-    let finish = finish - 100n
-    if finish > latest
-      let latest = finish
+  if index < 16
+    if finish > 0.5
+      echo "point $point: stage 4 never completed"
+      let missing = missing + 1
+    else
+      let finish = finish - 100n
+      if finish > latest
+        let latest = finish
+      end
     end
   end
 

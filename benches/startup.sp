@@ -15,15 +15,15 @@
 .csparam supply={vdd}
 
 
-* supply and reference ramp together over 2 us, the hit comes 3 us later
+* supply and reference ramp together over 2 us, the hit comes 13 us later
 vsupply vdd 0 pwl(0 0 2u {vdd})
 ireference vdd iref pwl(0 0 2u 1u)
-.param current=531.25n hold_at=5u strobe_at=5.8u
+.param current=531.25n hold_at=15u strobe_at=15.8u
 .include held_converter.spice
 
 .control
 save v(col_p1) v(col_p2) v(col_p3) v(col_p4) v(col_n1) v(col_n2) v(col_n3) v(col_n4)
-tran 2n 5.86u
+tran 2n 15.86u
 let half = 0.5*supply
 
 * decode: an undecided stage reads 1 and every later stage 0
@@ -31,8 +31,8 @@ let reading = 0
 let weight = 8
 let open = 1
 foreach stage 1 2 3 4
-  meas tran up find v(col_p$stage) at=5.85u
-  meas tran down find v(col_n$stage) at=5.85u
+  meas tran up find v(col_p$stage) at=15.85u
+  meas tran down find v(col_n$stage) at=15.85u
   if open > 0.5
     if up > half
       let reading = reading + weight

@@ -43,22 +43,26 @@ foreach centre 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam fall4 = 5u
   reset
   tran 1n 960n
-  let release = vector(4)
-  let index = 0
-  foreach stage 1 2 3 4
-    let edge = 1
-    meas tran edge when v(xdut.xstage$stage.go)=half rise=1
-    let release[index] = edge + 2n
-    let index = index + 1
-  end
-  if release[3] > 0.5
+  let edge = 1
+  meas tran edge when v(xdut.xstage1.go)=half rise=1
+  let step1 = edge + 2n
+  let edge = 1
+  meas tran edge when v(xdut.xstage2.go)=half rise=1
+  let step2 = edge + 2n
+  let edge = 1
+  meas tran edge when v(xdut.xstage3.go)=half rise=1
+  let step3 = edge + 2n
+  let edge = 1
+  meas tran edge when v(xdut.xstage4.go)=half rise=1
+  let step4 = edge + 2n
+  if step4 > 0.5
     echo "centre $centre: a stage was never released, so the step can't be placed"
     let code_errors = code_errors + 1
   else
-    alterparam rise1 = $&release[0]
-    alterparam fall2 = $&release[1]
-    alterparam rise3 = $&release[2]
-    alterparam fall4 = $&release[3]
+    alterparam rise1 = $&step1
+    alterparam fall2 = $&step2
+    alterparam rise3 = $&step3
+    alterparam fall4 = $&step4
     reset
     tran 1n 960n
 
@@ -81,7 +85,7 @@ foreach centre 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       end
       let weight = weight/2
     end
-    echo "centre $centre reads $&reading with steps at $&release ns"
+    echo "centre $centre reads $&reading"
     if reading <> $centre
       let code_errors = code_errors + 1
     end

@@ -43,14 +43,14 @@ T {switch} 260 670 0 0 0.25 0.25 {layer=8}
 T {amplifier, low current} 620 670 0 0 0.25 0.25 {layer=8}
 T {amplifier, low current} 980 670 0 0 0.25 0.25 {layer=8}
 T {follower} 1340 670 0 0 0.25 0.25 {layer=8}
-T {follower} 1700 670 0 0 0.25 0.25 {layer=8}
-T {balance switch} 2060 670 0 0 0.25 0.25 {layer=8}
+T {level shift, y clears 0.7 vdd} 1700 670 0 0 0.25 0.25 {layer=8}
+T {follower} 2060 670 0 0 0.25 0.25 {layer=8}
 T {balance switch} 2420 670 0 0 0.25 0.25 {layer=8}
-T {weak, trip near 0.7 vdd} 2780 670 0 0 0.25 0.25 {layer=8}
-T {strong} 3140 670 0 0 0.25 0.25 {layer=8}
-T {strong, trip near 0.3 vdd} 3500 670 0 0 0.25 0.25 {layer=8}
-T {weak} 3860 670 0 0 0.25 0.25 {layer=8}
-T {inverter} 260 870 0 0 0.25 0.25 {layer=8}
+T {balance switch} 2780 670 0 0 0.25 0.25 {layer=8}
+T {weak, trip near 0.7 vdd} 3140 670 0 0 0.25 0.25 {layer=8}
+T {strong} 3500 670 0 0 0.25 0.25 {layer=8}
+T {strong, trip near 0.3 vdd} 3860 670 0 0 0.25 0.25 {layer=8}
+T {weak} 260 870 0 0 0.25 0.25 {layer=8}
 T {inverter} 620 870 0 0 0.25 0.25 {layer=8}
 T {inverter} 980 870 0 0 0.25 0.25 {layer=8}
 T {inverter} 1340 870 0 0 0.25 0.25 {layer=8}
@@ -60,22 +60,23 @@ T {inverter} 2420 870 0 0 0.25 0.25 {layer=8}
 T {inverter} 2780 870 0 0 0.25 0.25 {layer=8}
 T {inverter} 3140 870 0 0 0.25 0.25 {layer=8}
 T {inverter} 3500 870 0 0 0.25 0.25 {layer=8}
-T {nor} 3860 870 0 0 0.25 0.25 {layer=8}
+T {inverter} 3860 870 0 0 0.25 0.25 {layer=8}
 T {nor} 260 1070 0 0 0.25 0.25 {layer=8}
 T {nor} 620 1070 0 0 0.25 0.25 {layer=8}
 T {nor} 980 1070 0 0 0.25 0.25 {layer=8}
-T {inverter} 1340 1070 0 0 0.25 0.25 {layer=8}
+T {nor} 1340 1070 0 0 0.25 0.25 {layer=8}
 T {inverter} 1700 1070 0 0 0.25 0.25 {layer=8}
-T {drives next stage} 2060 1070 0 0 0.25 0.25 {layer=8}
+T {inverter} 2060 1070 0 0 0.25 0.25 {layer=8}
 T {drives next stage} 2420 1070 0 0 0.25 0.25 {layer=8}
-T {precharge} 2780 1070 0 0 0.25 0.25 {layer=8}
-T {start} 3140 1070 0 0 0.25 0.25 {layer=8}
-T {one unit, sets delay} 3500 1070 0 0 0.25 0.25 {layer=8}
-T {delay capacitor} 3860 1070 0 0 0.25 0.25 {layer=8}
-T {inverter} 260 1270 0 0 0.25 0.25 {layer=8}
+T {drives next stage} 2780 1070 0 0 0.25 0.25 {layer=8}
+T {precharge} 3140 1070 0 0 0.25 0.25 {layer=8}
+T {start} 3500 1070 0 0 0.25 0.25 {layer=8}
+T {one unit, sets delay} 3860 1070 0 0 0.25 0.25 {layer=8}
+T {delay capacitor} 260 1270 0 0 0.25 0.25 {layer=8}
 T {inverter} 620 1270 0 0 0.25 0.25 {layer=8}
 T {inverter} 980 1270 0 0 0.25 0.25 {layer=8}
 T {inverter} 1340 1270 0 0 0.25 0.25 {layer=8}
+T {inverter} 1700 1270 0 0 0.25 0.25 {layer=8}
 N 400 30 400 50 {lab=ma}
 N 400 -30 400 -50 {lab=vdd}
 N 400 0 500 0 {lab=vdd}
@@ -185,107 +186,110 @@ N 1120 630 1120 650 {lab=y}
 N 1120 570 1120 550 {lab=vdd}
 N 1120 600 1220 600 {lab=vdd}
 N 1480 570 1480 550 {lab=vdd}
-N 1480 630 1480 650 {lab=x}
+N 1480 630 1480 650 {lab=fs}
 N 1480 600 1580 600 {lab=vss}
-N 1840 630 1840 650 {lab=vss}
-N 1840 570 1840 550 {lab=x}
-N 1840 600 1940 600 {lab=vdd}
+N 1840 570 1840 550 {lab=fs}
+N 1840 630 1840 650 {lab=x}
+N 1840 600 1940 600 {lab=vss}
+N 2200 630 2200 650 {lab=vss}
 N 2200 570 2200 550 {lab=x}
-N 2200 630 2200 650 {lab=y}
-N 2200 600 2300 600 {lab=vss}
-N 2560 630 2560 650 {lab=x}
-N 2560 570 2560 550 {lab=y}
-N 2560 600 2660 600 {lab=vdd}
-N 2920 570 2920 550 {lab=yhbar}
-N 2920 630 2920 650 {lab=vss}
-N 2920 600 3020 600 {lab=vss}
-N 3280 630 3280 650 {lab=yhbar}
-N 3280 570 3280 550 {lab=vdd}
-N 3280 600 3380 600 {lab=vdd}
-N 3640 570 3640 550 {lab=yl}
-N 3640 630 3640 650 {lab=vss}
-N 3640 600 3740 600 {lab=vss}
-N 4000 630 4000 650 {lab=yl}
-N 4000 570 4000 550 {lab=vdd}
-N 4000 600 4100 600 {lab=vdd}
-N 400 770 400 750 {lab=yh}
-N 400 830 400 850 {lab=vss}
-N 400 800 500 800 {lab=vss}
-N 760 830 760 850 {lab=yh}
-N 760 770 760 750 {lab=vdd}
-N 760 800 860 800 {lab=vdd}
-N 1120 770 1120 750 {lab=pbar}
-N 1120 830 1120 850 {lab=vss}
-N 1120 800 1220 800 {lab=vss}
-N 1480 830 1480 850 {lab=pbar}
-N 1480 770 1480 750 {lab=vdd}
-N 1480 800 1580 800 {lab=vdd}
-N 1840 770 1840 750 {lab=p}
-N 1840 830 1840 850 {lab=vss}
-N 1840 800 1940 800 {lab=vss}
-N 2200 830 2200 850 {lab=p}
-N 2200 770 2200 750 {lab=vdd}
-N 2200 800 2300 800 {lab=vdd}
-N 2560 770 2560 750 {lab=nbar}
-N 2560 830 2560 850 {lab=vss}
-N 2560 800 2660 800 {lab=vss}
-N 2920 830 2920 850 {lab=nbar}
-N 2920 770 2920 750 {lab=vdd}
-N 2920 800 3020 800 {lab=vdd}
-N 3280 770 3280 750 {lab=n}
-N 3280 830 3280 850 {lab=vss}
-N 3280 800 3380 800 {lab=vss}
-N 3640 830 3640 850 {lab=n}
-N 3640 770 3640 750 {lab=vdd}
-N 3640 800 3740 800 {lab=vdd}
-N 4000 770 4000 750 {lab=cbar}
-N 4000 830 4000 850 {lab=vss}
-N 4000 800 4100 800 {lab=vss}
+N 2200 600 2300 600 {lab=vdd}
+N 2560 570 2560 550 {lab=x}
+N 2560 630 2560 650 {lab=y}
+N 2560 600 2660 600 {lab=vss}
+N 2920 630 2920 650 {lab=x}
+N 2920 570 2920 550 {lab=y}
+N 2920 600 3020 600 {lab=vdd}
+N 3280 570 3280 550 {lab=yhbar}
+N 3280 630 3280 650 {lab=vss}
+N 3280 600 3380 600 {lab=vss}
+N 3640 630 3640 650 {lab=yhbar}
+N 3640 570 3640 550 {lab=vdd}
+N 3640 600 3740 600 {lab=vdd}
+N 4000 570 4000 550 {lab=yl}
+N 4000 630 4000 650 {lab=vss}
+N 4000 600 4100 600 {lab=vss}
+N 400 830 400 850 {lab=yl}
+N 400 770 400 750 {lab=vdd}
+N 400 800 500 800 {lab=vdd}
+N 760 770 760 750 {lab=yh}
+N 760 830 760 850 {lab=vss}
+N 760 800 860 800 {lab=vss}
+N 1120 830 1120 850 {lab=yh}
+N 1120 770 1120 750 {lab=vdd}
+N 1120 800 1220 800 {lab=vdd}
+N 1480 770 1480 750 {lab=pbar}
+N 1480 830 1480 850 {lab=vss}
+N 1480 800 1580 800 {lab=vss}
+N 1840 830 1840 850 {lab=pbar}
+N 1840 770 1840 750 {lab=vdd}
+N 1840 800 1940 800 {lab=vdd}
+N 2200 770 2200 750 {lab=p}
+N 2200 830 2200 850 {lab=vss}
+N 2200 800 2300 800 {lab=vss}
+N 2560 830 2560 850 {lab=p}
+N 2560 770 2560 750 {lab=vdd}
+N 2560 800 2660 800 {lab=vdd}
+N 2920 770 2920 750 {lab=nbar}
+N 2920 830 2920 850 {lab=vss}
+N 2920 800 3020 800 {lab=vss}
+N 3280 830 3280 850 {lab=nbar}
+N 3280 770 3280 750 {lab=vdd}
+N 3280 800 3380 800 {lab=vdd}
+N 3640 770 3640 750 {lab=n}
+N 3640 830 3640 850 {lab=vss}
+N 3640 800 3740 800 {lab=vss}
+N 4000 830 4000 850 {lab=n}
+N 4000 770 4000 750 {lab=vdd}
+N 4000 800 4100 800 {lab=vdd}
 N 400 970 400 950 {lab=cbar}
 N 400 1030 400 1050 {lab=vss}
 N 400 1000 500 1000 {lab=vss}
-N 760 1030 760 1050 {lab=cm}
-N 760 970 760 950 {lab=vdd}
-N 760 1000 860 1000 {lab=vdd}
-N 1120 1030 1120 1050 {lab=cbar}
-N 1120 970 1120 950 {lab=cm}
+N 760 970 760 950 {lab=cbar}
+N 760 1030 760 1050 {lab=vss}
+N 760 1000 860 1000 {lab=vss}
+N 1120 1030 1120 1050 {lab=cm}
+N 1120 970 1120 950 {lab=vdd}
 N 1120 1000 1220 1000 {lab=vdd}
-N 1480 970 1480 950 {lab=c}
-N 1480 1030 1480 1050 {lab=vss}
-N 1480 1000 1580 1000 {lab=vss}
-N 1840 1030 1840 1050 {lab=c}
-N 1840 970 1840 950 {lab=vdd}
-N 1840 1000 1940 1000 {lab=vdd}
-N 2200 970 2200 950 {lab=release_out}
-N 2200 1030 2200 1050 {lab=vss}
-N 2200 1000 2300 1000 {lab=vss}
-N 2560 1030 2560 1050 {lab=release_out}
-N 2560 970 2560 950 {lab=vdd}
-N 2560 1000 2660 1000 {lab=vdd}
-N 2920 1030 2920 1050 {lab=dl}
+N 1480 1030 1480 1050 {lab=cbar}
+N 1480 970 1480 950 {lab=cm}
+N 1480 1000 1580 1000 {lab=vdd}
+N 1840 970 1840 950 {lab=c}
+N 1840 1030 1840 1050 {lab=vss}
+N 1840 1000 1940 1000 {lab=vss}
+N 2200 1030 2200 1050 {lab=c}
+N 2200 970 2200 950 {lab=vdd}
+N 2200 1000 2300 1000 {lab=vdd}
+N 2560 970 2560 950 {lab=release_out}
+N 2560 1030 2560 1050 {lab=vss}
+N 2560 1000 2660 1000 {lab=vss}
+N 2920 1030 2920 1050 {lab=release_out}
 N 2920 970 2920 950 {lab=vdd}
 N 2920 1000 3020 1000 {lab=vdd}
-N 3280 970 3280 950 {lab=dl}
-N 3280 1030 3280 1050 {lab=dn}
-N 3280 1000 3380 1000 {lab=vss}
-N 3640 970 3640 950 {lab=dn}
-N 3640 1030 3640 1050 {lab=vss}
+N 3280 1030 3280 1050 {lab=dl}
+N 3280 970 3280 950 {lab=vdd}
+N 3280 1000 3380 1000 {lab=vdd}
+N 3640 970 3640 950 {lab=dl}
+N 3640 1030 3640 1050 {lab=dn}
 N 3640 1000 3740 1000 {lab=vss}
-N 4000 970 4000 950 {lab=vss}
+N 4000 970 4000 950 {lab=dn}
 N 4000 1030 4000 1050 {lab=vss}
 N 4000 1000 4100 1000 {lab=vss}
-N 400 1170 400 1150 {lab=go}
+N 400 1170 400 1150 {lab=vss}
 N 400 1230 400 1250 {lab=vss}
 N 400 1200 500 1200 {lab=vss}
-N 760 1230 760 1250 {lab=go}
-N 760 1170 760 1150 {lab=vdd}
-N 760 1200 860 1200 {lab=vdd}
-N 1120 1170 1120 1150 {lab=gobar}
-N 1120 1230 1120 1250 {lab=vss}
-N 1120 1200 1220 1200 {lab=vss}
-N 1480 1230 1480 1250 {lab=gobar}
-N 1480 1170 1480 1150 {lab=vdd}
-N 1480 1200 1580 1200 {lab=vdd}
+N 760 1170 760 1150 {lab=go}
+N 760 1230 760 1250 {lab=vss}
+N 760 1200 860 1200 {lab=vss}
+N 1120 1230 1120 1250 {lab=go}
+N 1120 1170 1120 1150 {lab=vdd}
+N 1120 1200 1220 1200 {lab=vdd}
+N 1480 1170 1480 1150 {lab=gobar}
+N 1480 1230 1480 1250 {lab=vss}
+N 1480 1200 1580 1200 {lab=vss}
+N 1840 1230 1840 1250 {lab=gobar}
+N 1840 1170 1840 1150 {lab=vdd}
+N 1840 1200 1940 1200 {lab=vdd}
 C {iopin.sym} 20 0 0 0 {name=pin1 lab=vdd}
 C {iopin.sym} 20 40 0 0 {name=pin2 lab=vss}
 C {iopin.sym} 20 80 0 0 {name=pin3 lab=in}
@@ -889,9 +893,25 @@ pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1480 550 0 1 {name=lbl145 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1440 600 0 0 {name=lbl146 sig_type=std_logic lab=y}
-C {lab_pin.sym} 1480 650 0 1 {name=lbl147 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1480 650 0 1 {name=lbl147 sig_type=std_logic lab=fs}
 C {lab_pin.sym} 1580 600 0 1 {name=lbl148 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 600 0 0 {name=fp
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 600 0 0 {name=fd
+model=sg13_lv_nmos
+spiceprefix=X
+w=0.3u
+l=1u
+ng=1
+m=1
+as=0.102p
+ad=0.102p
+ps=1.28u
+pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1840 550 0 1 {name=lbl149 sig_type=std_logic lab=fs}
+C {lab_pin.sym} 1800 600 0 0 {name=lbl150 sig_type=std_logic lab=fs}
+C {lab_pin.sym} 1840 650 0 1 {name=lbl151 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1940 600 0 1 {name=lbl152 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2180 600 0 0 {name=fp
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.3u
@@ -903,11 +923,11 @@ ad=0.102p
 ps=1.28u
 pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1840 650 0 1 {name=lbl149 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1800 600 0 0 {name=lbl150 sig_type=std_logic lab=y}
-C {lab_pin.sym} 1840 550 0 1 {name=lbl151 sig_type=std_logic lab=x}
-C {lab_pin.sym} 1940 600 0 1 {name=lbl152 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2180 600 0 0 {name=bn
+C {lab_pin.sym} 2200 650 0 1 {name=lbl153 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2160 600 0 0 {name=lbl154 sig_type=std_logic lab=y}
+C {lab_pin.sym} 2200 550 0 1 {name=lbl155 sig_type=std_logic lab=x}
+C {lab_pin.sym} 2300 600 0 1 {name=lbl156 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2540 600 0 0 {name=bn
 model=sg13_lv_nmos
 spiceprefix=X
 w=0.3u
@@ -919,11 +939,11 @@ ad=0.102p
 ps=1.28u
 pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2200 550 0 1 {name=lbl153 sig_type=std_logic lab=x}
-C {lab_pin.sym} 2160 600 0 0 {name=lbl154 sig_type=std_logic lab=gobar}
-C {lab_pin.sym} 2200 650 0 1 {name=lbl155 sig_type=std_logic lab=y}
-C {lab_pin.sym} 2300 600 0 1 {name=lbl156 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2540 600 0 0 {name=bp
+C {lab_pin.sym} 2560 550 0 1 {name=lbl157 sig_type=std_logic lab=x}
+C {lab_pin.sym} 2520 600 0 0 {name=lbl158 sig_type=std_logic lab=gobar}
+C {lab_pin.sym} 2560 650 0 1 {name=lbl159 sig_type=std_logic lab=y}
+C {lab_pin.sym} 2660 600 0 1 {name=lbl160 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 600 0 0 {name=bp
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.3u
@@ -935,11 +955,11 @@ ad=0.102p
 ps=1.28u
 pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2560 650 0 1 {name=lbl157 sig_type=std_logic lab=x}
-C {lab_pin.sym} 2520 600 0 0 {name=lbl158 sig_type=std_logic lab=go}
-C {lab_pin.sym} 2560 550 0 1 {name=lbl159 sig_type=std_logic lab=y}
-C {lab_pin.sym} 2660 600 0 1 {name=lbl160 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 600 0 0 {name=hin
+C {lab_pin.sym} 2920 650 0 1 {name=lbl161 sig_type=std_logic lab=x}
+C {lab_pin.sym} 2880 600 0 0 {name=lbl162 sig_type=std_logic lab=go}
+C {lab_pin.sym} 2920 550 0 1 {name=lbl163 sig_type=std_logic lab=y}
+C {lab_pin.sym} 3020 600 0 1 {name=lbl164 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3260 600 0 0 {name=hin
 model=sg13_lv_nmos
 spiceprefix=X
 w=0.15u
@@ -951,27 +971,27 @@ ad=0.051p
 ps=0.98u
 pd=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2920 550 0 1 {name=lbl161 sig_type=std_logic lab=yhbar}
-C {lab_pin.sym} 2880 600 0 0 {name=lbl162 sig_type=std_logic lab=y}
-C {lab_pin.sym} 2920 650 0 1 {name=lbl163 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3020 600 0 1 {name=lbl164 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3260 600 0 0 {name=hip
-model=sg13_lv_pmos
-spiceprefix=X
-w=1u
-l=0.13u
-ng=1
-m=1
-as=0.34p
-ad=0.34p
-ps=2.68u
-pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3280 650 0 1 {name=lbl165 sig_type=std_logic lab=yhbar}
+C {lab_pin.sym} 3280 550 0 1 {name=lbl165 sig_type=std_logic lab=yhbar}
 C {lab_pin.sym} 3240 600 0 0 {name=lbl166 sig_type=std_logic lab=y}
-C {lab_pin.sym} 3280 550 0 1 {name=lbl167 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3380 600 0 1 {name=lbl168 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3620 600 0 0 {name=lon
+C {lab_pin.sym} 3280 650 0 1 {name=lbl167 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3380 600 0 1 {name=lbl168 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3620 600 0 0 {name=hip
+model=sg13_lv_pmos
+spiceprefix=X
+w=1u
+l=0.13u
+ng=1
+m=1
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 3640 650 0 1 {name=lbl169 sig_type=std_logic lab=yhbar}
+C {lab_pin.sym} 3600 600 0 0 {name=lbl170 sig_type=std_logic lab=y}
+C {lab_pin.sym} 3640 550 0 1 {name=lbl171 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3740 600 0 1 {name=lbl172 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3980 600 0 0 {name=lon
 model=sg13_lv_nmos
 spiceprefix=X
 w=1u
@@ -983,11 +1003,11 @@ ad=0.34p
 ps=2.68u
 pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3640 550 0 1 {name=lbl169 sig_type=std_logic lab=yl}
-C {lab_pin.sym} 3600 600 0 0 {name=lbl170 sig_type=std_logic lab=y}
-C {lab_pin.sym} 3640 650 0 1 {name=lbl171 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3740 600 0 1 {name=lbl172 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3980 600 0 0 {name=lop
+C {lab_pin.sym} 4000 550 0 1 {name=lbl173 sig_type=std_logic lab=yl}
+C {lab_pin.sym} 3960 600 0 0 {name=lbl174 sig_type=std_logic lab=y}
+C {lab_pin.sym} 4000 650 0 1 {name=lbl175 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4100 600 0 1 {name=lbl176 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 800 0 0 {name=lop
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.15u
@@ -999,11 +1019,11 @@ ad=0.051p
 ps=0.98u
 pd=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 4000 650 0 1 {name=lbl173 sig_type=std_logic lab=yl}
-C {lab_pin.sym} 3960 600 0 0 {name=lbl174 sig_type=std_logic lab=y}
-C {lab_pin.sym} 4000 550 0 1 {name=lbl175 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4100 600 0 1 {name=lbl176 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 800 0 0 {name=yhn
+C {lab_pin.sym} 400 850 0 1 {name=lbl177 sig_type=std_logic lab=yl}
+C {lab_pin.sym} 360 800 0 0 {name=lbl178 sig_type=std_logic lab=y}
+C {lab_pin.sym} 400 750 0 1 {name=lbl179 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 800 0 1 {name=lbl180 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 800 0 0 {name=yhn
 model=sg13_lv_nmos
 spiceprefix=X
 w=0.15u
@@ -1015,43 +1035,11 @@ ad=0.051p
 ps=0.98u
 pd=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 400 750 0 1 {name=lbl177 sig_type=std_logic lab=yh}
-C {lab_pin.sym} 360 800 0 0 {name=lbl178 sig_type=std_logic lab=yhbar}
-C {lab_pin.sym} 400 850 0 1 {name=lbl179 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 500 800 0 1 {name=lbl180 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 800 0 0 {name=yhp
-model=sg13_lv_pmos
-spiceprefix=X
-w=0.3u
-l=0.13u
-ng=1
-m=1
-as=0.102p
-ad=0.102p
-ps=1.28u
-pd=1.28u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 760 850 0 1 {name=lbl181 sig_type=std_logic lab=yh}
+C {lab_pin.sym} 760 750 0 1 {name=lbl181 sig_type=std_logic lab=yh}
 C {lab_pin.sym} 720 800 0 0 {name=lbl182 sig_type=std_logic lab=yhbar}
-C {lab_pin.sym} 760 750 0 1 {name=lbl183 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 860 800 0 1 {name=lbl184 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 800 0 0 {name=pn1
-model=sg13_lv_nmos
-spiceprefix=X
-w=0.15u
-l=0.13u
-ng=1
-m=1
-as=0.051p
-ad=0.051p
-ps=0.98u
-pd=0.98u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1120 750 0 1 {name=lbl185 sig_type=std_logic lab=pbar}
-C {lab_pin.sym} 1080 800 0 0 {name=lbl186 sig_type=std_logic lab=yl}
-C {lab_pin.sym} 1120 850 0 1 {name=lbl187 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 800 0 1 {name=lbl188 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 800 0 0 {name=pp1
+C {lab_pin.sym} 760 850 0 1 {name=lbl183 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 860 800 0 1 {name=lbl184 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 800 0 0 {name=yhp
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.3u
@@ -1063,27 +1051,27 @@ ad=0.102p
 ps=1.28u
 pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1480 850 0 1 {name=lbl189 sig_type=std_logic lab=pbar}
+C {lab_pin.sym} 1120 850 0 1 {name=lbl185 sig_type=std_logic lab=yh}
+C {lab_pin.sym} 1080 800 0 0 {name=lbl186 sig_type=std_logic lab=yhbar}
+C {lab_pin.sym} 1120 750 0 1 {name=lbl187 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 800 0 1 {name=lbl188 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 800 0 0 {name=pn1
+model=sg13_lv_nmos
+spiceprefix=X
+w=0.15u
+l=0.13u
+ng=1
+m=1
+as=0.051p
+ad=0.051p
+ps=0.98u
+pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1480 750 0 1 {name=lbl189 sig_type=std_logic lab=pbar}
 C {lab_pin.sym} 1440 800 0 0 {name=lbl190 sig_type=std_logic lab=yl}
-C {lab_pin.sym} 1480 750 0 1 {name=lbl191 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 800 0 1 {name=lbl192 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 800 0 0 {name=pn2
-model=sg13_lv_nmos
-spiceprefix=X
-w=0.15u
-l=0.13u
-ng=1
-m=1
-as=0.051p
-ad=0.051p
-ps=0.98u
-pd=0.98u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1840 750 0 1 {name=lbl193 sig_type=std_logic lab=p}
-C {lab_pin.sym} 1800 800 0 0 {name=lbl194 sig_type=std_logic lab=pbar}
-C {lab_pin.sym} 1840 850 0 1 {name=lbl195 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1940 800 0 1 {name=lbl196 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2180 800 0 0 {name=pp2
+C {lab_pin.sym} 1480 850 0 1 {name=lbl191 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 800 0 1 {name=lbl192 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 800 0 0 {name=pp1
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.3u
@@ -1095,27 +1083,27 @@ ad=0.102p
 ps=1.28u
 pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2200 850 0 1 {name=lbl197 sig_type=std_logic lab=p}
+C {lab_pin.sym} 1840 850 0 1 {name=lbl193 sig_type=std_logic lab=pbar}
+C {lab_pin.sym} 1800 800 0 0 {name=lbl194 sig_type=std_logic lab=yl}
+C {lab_pin.sym} 1840 750 0 1 {name=lbl195 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1940 800 0 1 {name=lbl196 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2180 800 0 0 {name=pn2
+model=sg13_lv_nmos
+spiceprefix=X
+w=0.15u
+l=0.13u
+ng=1
+m=1
+as=0.051p
+ad=0.051p
+ps=0.98u
+pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2200 750 0 1 {name=lbl197 sig_type=std_logic lab=p}
 C {lab_pin.sym} 2160 800 0 0 {name=lbl198 sig_type=std_logic lab=pbar}
-C {lab_pin.sym} 2200 750 0 1 {name=lbl199 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2300 800 0 1 {name=lbl200 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2540 800 0 0 {name=nn1
-model=sg13_lv_nmos
-spiceprefix=X
-w=0.15u
-l=0.13u
-ng=1
-m=1
-as=0.051p
-ad=0.051p
-ps=0.98u
-pd=0.98u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2560 750 0 1 {name=lbl201 sig_type=std_logic lab=nbar}
-C {lab_pin.sym} 2520 800 0 0 {name=lbl202 sig_type=std_logic lab=yh}
-C {lab_pin.sym} 2560 850 0 1 {name=lbl203 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2660 800 0 1 {name=lbl204 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 800 0 0 {name=np1
+C {lab_pin.sym} 2200 850 0 1 {name=lbl199 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2300 800 0 1 {name=lbl200 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2540 800 0 0 {name=pp2
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.3u
@@ -1127,27 +1115,27 @@ ad=0.102p
 ps=1.28u
 pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2920 850 0 1 {name=lbl205 sig_type=std_logic lab=nbar}
+C {lab_pin.sym} 2560 850 0 1 {name=lbl201 sig_type=std_logic lab=p}
+C {lab_pin.sym} 2520 800 0 0 {name=lbl202 sig_type=std_logic lab=pbar}
+C {lab_pin.sym} 2560 750 0 1 {name=lbl203 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2660 800 0 1 {name=lbl204 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 800 0 0 {name=nn1
+model=sg13_lv_nmos
+spiceprefix=X
+w=0.15u
+l=0.13u
+ng=1
+m=1
+as=0.051p
+ad=0.051p
+ps=0.98u
+pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2920 750 0 1 {name=lbl205 sig_type=std_logic lab=nbar}
 C {lab_pin.sym} 2880 800 0 0 {name=lbl206 sig_type=std_logic lab=yh}
-C {lab_pin.sym} 2920 750 0 1 {name=lbl207 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3020 800 0 1 {name=lbl208 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3260 800 0 0 {name=nn2
-model=sg13_lv_nmos
-spiceprefix=X
-w=0.15u
-l=0.13u
-ng=1
-m=1
-as=0.051p
-ad=0.051p
-ps=0.98u
-pd=0.98u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3280 750 0 1 {name=lbl209 sig_type=std_logic lab=n}
-C {lab_pin.sym} 3240 800 0 0 {name=lbl210 sig_type=std_logic lab=nbar}
-C {lab_pin.sym} 3280 850 0 1 {name=lbl211 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3380 800 0 1 {name=lbl212 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3620 800 0 0 {name=np2
+C {lab_pin.sym} 2920 850 0 1 {name=lbl207 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3020 800 0 1 {name=lbl208 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3260 800 0 0 {name=np1
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.3u
@@ -1159,11 +1147,11 @@ ad=0.102p
 ps=1.28u
 pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3640 850 0 1 {name=lbl213 sig_type=std_logic lab=n}
-C {lab_pin.sym} 3600 800 0 0 {name=lbl214 sig_type=std_logic lab=nbar}
-C {lab_pin.sym} 3640 750 0 1 {name=lbl215 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3740 800 0 1 {name=lbl216 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3980 800 0 0 {name=cn1
+C {lab_pin.sym} 3280 850 0 1 {name=lbl209 sig_type=std_logic lab=nbar}
+C {lab_pin.sym} 3240 800 0 0 {name=lbl210 sig_type=std_logic lab=yh}
+C {lab_pin.sym} 3280 750 0 1 {name=lbl211 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3380 800 0 1 {name=lbl212 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3620 800 0 0 {name=nn2
 model=sg13_lv_nmos
 spiceprefix=X
 w=0.15u
@@ -1175,11 +1163,27 @@ ad=0.051p
 ps=0.98u
 pd=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 4000 750 0 1 {name=lbl217 sig_type=std_logic lab=cbar}
-C {lab_pin.sym} 3960 800 0 0 {name=lbl218 sig_type=std_logic lab=p}
-C {lab_pin.sym} 4000 850 0 1 {name=lbl219 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4100 800 0 1 {name=lbl220 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 1000 0 0 {name=cn2
+C {lab_pin.sym} 3640 750 0 1 {name=lbl213 sig_type=std_logic lab=n}
+C {lab_pin.sym} 3600 800 0 0 {name=lbl214 sig_type=std_logic lab=nbar}
+C {lab_pin.sym} 3640 850 0 1 {name=lbl215 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3740 800 0 1 {name=lbl216 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3980 800 0 0 {name=np2
+model=sg13_lv_pmos
+spiceprefix=X
+w=0.3u
+l=0.13u
+ng=1
+m=1
+as=0.102p
+ad=0.102p
+ps=1.28u
+pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 4000 850 0 1 {name=lbl217 sig_type=std_logic lab=n}
+C {lab_pin.sym} 3960 800 0 0 {name=lbl218 sig_type=std_logic lab=nbar}
+C {lab_pin.sym} 4000 750 0 1 {name=lbl219 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4100 800 0 1 {name=lbl220 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 1000 0 0 {name=cn1
 model=sg13_lv_nmos
 spiceprefix=X
 w=0.15u
@@ -1192,42 +1196,10 @@ ps=0.98u
 pd=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 400 950 0 1 {name=lbl221 sig_type=std_logic lab=cbar}
-C {lab_pin.sym} 360 1000 0 0 {name=lbl222 sig_type=std_logic lab=n}
+C {lab_pin.sym} 360 1000 0 0 {name=lbl222 sig_type=std_logic lab=p}
 C {lab_pin.sym} 400 1050 0 1 {name=lbl223 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 1000 0 1 {name=lbl224 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 1000 0 0 {name=cp1
-model=sg13_lv_pmos
-spiceprefix=X
-w=0.6u
-l=0.13u
-ng=1
-m=1
-as=0.204p
-ad=0.204p
-ps=1.88u
-pd=1.88u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 760 1050 0 1 {name=lbl225 sig_type=std_logic lab=cm}
-C {lab_pin.sym} 720 1000 0 0 {name=lbl226 sig_type=std_logic lab=p}
-C {lab_pin.sym} 760 950 0 1 {name=lbl227 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 860 1000 0 1 {name=lbl228 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1000 0 0 {name=cp2
-model=sg13_lv_pmos
-spiceprefix=X
-w=0.6u
-l=0.13u
-ng=1
-m=1
-as=0.204p
-ad=0.204p
-ps=1.88u
-pd=1.88u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1120 1050 0 1 {name=lbl229 sig_type=std_logic lab=cbar}
-C {lab_pin.sym} 1080 1000 0 0 {name=lbl230 sig_type=std_logic lab=n}
-C {lab_pin.sym} 1120 950 0 1 {name=lbl231 sig_type=std_logic lab=cm}
-C {lab_pin.sym} 1220 1000 0 1 {name=lbl232 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1000 0 0 {name=cn3
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 1000 0 0 {name=cn2
 model=sg13_lv_nmos
 spiceprefix=X
 w=0.15u
@@ -1239,43 +1211,11 @@ ad=0.051p
 ps=0.98u
 pd=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1480 950 0 1 {name=lbl233 sig_type=std_logic lab=c}
-C {lab_pin.sym} 1440 1000 0 0 {name=lbl234 sig_type=std_logic lab=cbar}
-C {lab_pin.sym} 1480 1050 0 1 {name=lbl235 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1580 1000 0 1 {name=lbl236 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 1000 0 0 {name=cp3
-model=sg13_lv_pmos
-spiceprefix=X
-w=0.3u
-l=0.13u
-ng=1
-m=1
-as=0.102p
-ad=0.102p
-ps=1.28u
-pd=1.28u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1840 1050 0 1 {name=lbl237 sig_type=std_logic lab=c}
-C {lab_pin.sym} 1800 1000 0 0 {name=lbl238 sig_type=std_logic lab=cbar}
-C {lab_pin.sym} 1840 950 0 1 {name=lbl239 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1940 1000 0 1 {name=lbl240 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2180 1000 0 0 {name=on
-model=sg13_lv_nmos
-spiceprefix=X
-w=0.3u
-l=0.13u
-ng=1
-m=1
-as=0.102p
-ad=0.102p
-ps=1.28u
-pd=1.28u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2200 950 0 1 {name=lbl241 sig_type=std_logic lab=release_out}
-C {lab_pin.sym} 2160 1000 0 0 {name=lbl242 sig_type=std_logic lab=cbar}
-C {lab_pin.sym} 2200 1050 0 1 {name=lbl243 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2300 1000 0 1 {name=lbl244 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2540 1000 0 0 {name=op
+C {lab_pin.sym} 760 950 0 1 {name=lbl225 sig_type=std_logic lab=cbar}
+C {lab_pin.sym} 720 1000 0 0 {name=lbl226 sig_type=std_logic lab=n}
+C {lab_pin.sym} 760 1050 0 1 {name=lbl227 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 860 1000 0 1 {name=lbl228 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1000 0 0 {name=cp1
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.6u
@@ -1287,11 +1227,43 @@ ad=0.204p
 ps=1.88u
 pd=1.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2560 1050 0 1 {name=lbl245 sig_type=std_logic lab=release_out}
-C {lab_pin.sym} 2520 1000 0 0 {name=lbl246 sig_type=std_logic lab=cbar}
-C {lab_pin.sym} 2560 950 0 1 {name=lbl247 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2660 1000 0 1 {name=lbl248 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 1000 0 0 {name=dl1
+C {lab_pin.sym} 1120 1050 0 1 {name=lbl229 sig_type=std_logic lab=cm}
+C {lab_pin.sym} 1080 1000 0 0 {name=lbl230 sig_type=std_logic lab=p}
+C {lab_pin.sym} 1120 950 0 1 {name=lbl231 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 1000 0 1 {name=lbl232 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 1000 0 0 {name=cp2
+model=sg13_lv_pmos
+spiceprefix=X
+w=0.6u
+l=0.13u
+ng=1
+m=1
+as=0.204p
+ad=0.204p
+ps=1.88u
+pd=1.88u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1480 1050 0 1 {name=lbl233 sig_type=std_logic lab=cbar}
+C {lab_pin.sym} 1440 1000 0 0 {name=lbl234 sig_type=std_logic lab=n}
+C {lab_pin.sym} 1480 950 0 1 {name=lbl235 sig_type=std_logic lab=cm}
+C {lab_pin.sym} 1580 1000 0 1 {name=lbl236 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 1000 0 0 {name=cn3
+model=sg13_lv_nmos
+spiceprefix=X
+w=0.15u
+l=0.13u
+ng=1
+m=1
+as=0.051p
+ad=0.051p
+ps=0.98u
+pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1840 950 0 1 {name=lbl237 sig_type=std_logic lab=c}
+C {lab_pin.sym} 1800 1000 0 0 {name=lbl238 sig_type=std_logic lab=cbar}
+C {lab_pin.sym} 1840 1050 0 1 {name=lbl239 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1940 1000 0 1 {name=lbl240 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2180 1000 0 0 {name=cp3
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.3u
@@ -1303,11 +1275,11 @@ ad=0.102p
 ps=1.28u
 pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2920 1050 0 1 {name=lbl249 sig_type=std_logic lab=dl}
-C {lab_pin.sym} 2880 1000 0 0 {name=lbl250 sig_type=std_logic lab=release_in}
-C {lab_pin.sym} 2920 950 0 1 {name=lbl251 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3020 1000 0 1 {name=lbl252 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3260 1000 0 0 {name=dl2
+C {lab_pin.sym} 2200 1050 0 1 {name=lbl241 sig_type=std_logic lab=c}
+C {lab_pin.sym} 2160 1000 0 0 {name=lbl242 sig_type=std_logic lab=cbar}
+C {lab_pin.sym} 2200 950 0 1 {name=lbl243 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2300 1000 0 1 {name=lbl244 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2540 1000 0 0 {name=on
 model=sg13_lv_nmos
 spiceprefix=X
 w=0.3u
@@ -1319,11 +1291,59 @@ ad=0.102p
 ps=1.28u
 pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3280 950 0 1 {name=lbl253 sig_type=std_logic lab=dl}
+C {lab_pin.sym} 2560 950 0 1 {name=lbl245 sig_type=std_logic lab=release_out}
+C {lab_pin.sym} 2520 1000 0 0 {name=lbl246 sig_type=std_logic lab=cbar}
+C {lab_pin.sym} 2560 1050 0 1 {name=lbl247 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2660 1000 0 1 {name=lbl248 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 1000 0 0 {name=op
+model=sg13_lv_pmos
+spiceprefix=X
+w=0.6u
+l=0.13u
+ng=1
+m=1
+as=0.204p
+ad=0.204p
+ps=1.88u
+pd=1.88u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2920 1050 0 1 {name=lbl249 sig_type=std_logic lab=release_out}
+C {lab_pin.sym} 2880 1000 0 0 {name=lbl250 sig_type=std_logic lab=cbar}
+C {lab_pin.sym} 2920 950 0 1 {name=lbl251 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3020 1000 0 1 {name=lbl252 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3260 1000 0 0 {name=dl1
+model=sg13_lv_pmos
+spiceprefix=X
+w=0.3u
+l=0.13u
+ng=1
+m=1
+as=0.102p
+ad=0.102p
+ps=1.28u
+pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 3280 1050 0 1 {name=lbl253 sig_type=std_logic lab=dl}
 C {lab_pin.sym} 3240 1000 0 0 {name=lbl254 sig_type=std_logic lab=release_in}
-C {lab_pin.sym} 3280 1050 0 1 {name=lbl255 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 3380 1000 0 1 {name=lbl256 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3620 1000 0 0 {name=dl3
+C {lab_pin.sym} 3280 950 0 1 {name=lbl255 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3380 1000 0 1 {name=lbl256 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3620 1000 0 0 {name=dl2
+model=sg13_lv_nmos
+spiceprefix=X
+w=0.3u
+l=0.13u
+ng=1
+m=1
+as=0.102p
+ad=0.102p
+ps=1.28u
+pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 3640 950 0 1 {name=lbl257 sig_type=std_logic lab=dl}
+C {lab_pin.sym} 3600 1000 0 0 {name=lbl258 sig_type=std_logic lab=release_in}
+C {lab_pin.sym} 3640 1050 0 1 {name=lbl259 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 3740 1000 0 1 {name=lbl260 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3980 1000 0 0 {name=dl3
 model=sg13_lv_nmos
 spiceprefix=X
 w=1u
@@ -1335,11 +1355,11 @@ ad=0.34p
 ps=2.68u
 pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3640 950 0 1 {name=lbl257 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 3600 1000 0 0 {name=lbl258 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 3640 1050 0 1 {name=lbl259 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3740 1000 0 1 {name=lbl260 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3980 1000 0 0 {name=dl4
+C {lab_pin.sym} 4000 950 0 1 {name=lbl261 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 3960 1000 0 0 {name=lbl262 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 4000 1050 0 1 {name=lbl263 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4100 1000 0 1 {name=lbl264 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 1200 0 0 {name=dl4
 model=sg13_lv_nmos
 spiceprefix=X
 w=2u
@@ -1351,43 +1371,11 @@ ad=0.68p
 ps=4.68u
 pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 4000 950 0 1 {name=lbl261 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3960 1000 0 0 {name=lbl262 sig_type=std_logic lab=dl}
-C {lab_pin.sym} 4000 1050 0 1 {name=lbl263 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4100 1000 0 1 {name=lbl264 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 1200 0 0 {name=gn1
-model=sg13_lv_nmos
-spiceprefix=X
-w=0.15u
-l=0.13u
-ng=1
-m=1
-as=0.051p
-ad=0.051p
-ps=0.98u
-pd=0.98u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 400 1150 0 1 {name=lbl265 sig_type=std_logic lab=go}
+C {lab_pin.sym} 400 1150 0 1 {name=lbl265 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 360 1200 0 0 {name=lbl266 sig_type=std_logic lab=dl}
 C {lab_pin.sym} 400 1250 0 1 {name=lbl267 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 1200 0 1 {name=lbl268 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 1200 0 0 {name=gp1
-model=sg13_lv_pmos
-spiceprefix=X
-w=0.3u
-l=0.13u
-ng=1
-m=1
-as=0.102p
-ad=0.102p
-ps=1.28u
-pd=1.28u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 760 1250 0 1 {name=lbl269 sig_type=std_logic lab=go}
-C {lab_pin.sym} 720 1200 0 0 {name=lbl270 sig_type=std_logic lab=dl}
-C {lab_pin.sym} 760 1150 0 1 {name=lbl271 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 860 1200 0 1 {name=lbl272 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1200 0 0 {name=gn2
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 1200 0 0 {name=gn1
 model=sg13_lv_nmos
 spiceprefix=X
 w=0.15u
@@ -1399,11 +1387,11 @@ ad=0.051p
 ps=0.98u
 pd=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1120 1150 0 1 {name=lbl273 sig_type=std_logic lab=gobar}
-C {lab_pin.sym} 1080 1200 0 0 {name=lbl274 sig_type=std_logic lab=go}
-C {lab_pin.sym} 1120 1250 0 1 {name=lbl275 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 1200 0 1 {name=lbl276 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 1200 0 0 {name=gp2
+C {lab_pin.sym} 760 1150 0 1 {name=lbl269 sig_type=std_logic lab=go}
+C {lab_pin.sym} 720 1200 0 0 {name=lbl270 sig_type=std_logic lab=dl}
+C {lab_pin.sym} 760 1250 0 1 {name=lbl271 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 860 1200 0 1 {name=lbl272 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1200 0 0 {name=gp1
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.3u
@@ -1415,7 +1403,39 @@ ad=0.102p
 ps=1.28u
 pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1480 1250 0 1 {name=lbl277 sig_type=std_logic lab=gobar}
+C {lab_pin.sym} 1120 1250 0 1 {name=lbl273 sig_type=std_logic lab=go}
+C {lab_pin.sym} 1080 1200 0 0 {name=lbl274 sig_type=std_logic lab=dl}
+C {lab_pin.sym} 1120 1150 0 1 {name=lbl275 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 1200 0 1 {name=lbl276 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1200 0 0 {name=gn2
+model=sg13_lv_nmos
+spiceprefix=X
+w=0.15u
+l=0.13u
+ng=1
+m=1
+as=0.051p
+ad=0.051p
+ps=0.98u
+pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1480 1150 0 1 {name=lbl277 sig_type=std_logic lab=gobar}
 C {lab_pin.sym} 1440 1200 0 0 {name=lbl278 sig_type=std_logic lab=go}
-C {lab_pin.sym} 1480 1150 0 1 {name=lbl279 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 1200 0 1 {name=lbl280 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1480 1250 0 1 {name=lbl279 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 1200 0 1 {name=lbl280 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 1200 0 0 {name=gp2
+model=sg13_lv_pmos
+spiceprefix=X
+w=0.3u
+l=0.13u
+ng=1
+m=1
+as=0.102p
+ad=0.102p
+ps=1.28u
+pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1840 1250 0 1 {name=lbl281 sig_type=std_logic lab=gobar}
+C {lab_pin.sym} 1800 1200 0 0 {name=lbl282 sig_type=std_logic lab=go}
+C {lab_pin.sym} 1840 1150 0 1 {name=lbl283 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1940 1200 0 1 {name=lbl284 sig_type=std_logic lab=vdd}
