@@ -57,8 +57,11 @@ foreach current -450n -250n -62.5n -31.25n 31.25n 62.5n 250n 450n
   if crossing > 0
     meas ac phase_at find loop_phase at=crossing
     let margin = 180 + phase_at
-    if margin > 180
+    while margin > 180
       let margin = margin - 360
+    end
+    while margin <= -180
+      let margin = margin + 360
     end
     echo "stage_p, delta $current: unity loop gain at $&crossing Hz, margin $&margin deg"
     if margin < worst
@@ -90,8 +93,11 @@ foreach current -450n -250n -62.5n -31.25n 31.25n 62.5n 250n 450n
   if crossing > 0
     meas ac phase_at find loop_phase at=crossing
     let margin = 180 + phase_at
-    if margin > 180
+    while margin > 180
       let margin = margin - 360
+    end
+    while margin <= -180
+      let margin = margin + 360
     end
     echo "stage_n, delta $current: unity loop gain at $&crossing Hz, margin $&margin deg"
     if margin < worst

@@ -32,9 +32,10 @@ ireference vdd iref 1u
 xfront iin 0 front front_end current=0
 isignal front iin pwl(0 {(first+0.5)*lsb} {h1+step} {(first+0.5)*lsb} {h1+step+1n} {(second+0.5)*lsb})
 
-* clock, reset and hit, 1 ns edges through 1 kOhm
+* clock, reset and hit, 1 ns edges through 1 kOhm, the clock along its column line
 vclock clock_source 0 pulse(0 {vdd} 19.5n 1n 1n 19n 40n)
-rclock clock_source clock 1k
+rclock clock_source clock_near 1k
+xclock_line clock_near clock 0 column_line
 vreset reset_source 0 pwl(0 0 60n 0 61n {vdd})
 rreset reset_source reset_n 1k
 vhit hit_source 0 pwl(0 0
