@@ -57,6 +57,15 @@ Copier input in hold
   low at code 0. A long narrow replica (0.5 um by 8 um) keeps it within
   0.14 V.
 
+Comparator output short of the skewed threshold
+  One sixteenth of an LSB below the 7/8 transition, stage 1's n output rose
+  and fell again before the strobe. With a small input the NMOS follower
+  clamps the Traff output at the comparator node plus one low-Vt gate
+  voltage, about 0.75 V, just under the 0.84 V threshold of the skewed
+  inverter, so the output crossed it only while overshooting. A
+  diode-connected NMOS in series with the follower's source now lifts the
+  clamp by one more gate voltage, and the near-transition points decide once.
+
 Start-up hit too early
   With the hit 3 us after a 2 us supply and reference ramp, the code 8 centre
   read 6. The pb and pc lines are generated from 0.25 uA each and carry
@@ -70,6 +79,12 @@ Comparator loop phase margin
   operates linearly, against 45, and the operating point of the released
   comparator does not converge at some input currents. The row stands
   pending.
+
+Centre 7 reads 8 at ff_hot
+  At ff, 1.32 V, 70 C the code 7 centre (468.75 nA) reads 8, so stage 1 sees
+  its -31 nA as positive, and the settle bench finds four extra edges near
+  the transitions. Neither has been traced yet. The copier's held error at
+  ff and 70 C was 0.075 LSB in its own bench, too small to explain it alone.
 
 Benches and simulation
 ----------------------
@@ -87,6 +102,24 @@ Kit cells need short steps
   where it ran on. At 0.25 ns it matches a 0.1 ns run within 0.1 ns. That
   makes the eight-hit transient about 30 minutes of CPU at tt, so the hits
   bench runs four pairs of hits side by side.
+
+Clock edge stalls the whole converter
+  With the pixel added, three of four pairs stopped with "Timestep too
+  small" on a falling clock edge, naming a different node each time. The
+  clock reached the cells straight from 1 kOhm. Driving it along its column
+  line (100 ohm, 200 fF), as the periphery does, ran all four pairs through.
+  Neither trap integration, a looser reltol nor more timepoint iterations
+  helped.
+
+No operating point at ss_cold
+  At ss, 1.08 V, 0 C every dc_codes centre fails its operating point, with
+  and without noopiter, gmin and source stepping. A 1 TOhm shunt on every
+  node (rshunt) makes it converge, so some internal device node is left
+  without a DC path at 0 C. We did not adopt rshunt, because it also leaks
+  0.4 pA from the hold capacitor, about 14 nA of held current over a
+  conversion. ss at 70 C fails the same way, so the supply or the process
+  corner matters and not the temperature. The slow rows stand pending until
+  the node is found.
 
 Edges counted at the window's end
   The first settle bench masked each flag with its time window before

@@ -14,9 +14,45 @@ benign-pixel is a 4-bit current-mode pixel ADC for an energy-resolving photon-co
 
 ## Results
 
-First cut on transistors at typical (1.2 V, 27 C), schematics with estimated wiring. The table is filled from the sign-off run's spec/table.md and names that run. Rows not met stand in [signoff/pending](signoff/pending) with their reasons.
+The first cut converts correctly on transistors at typical (1.2 V, 27 C), from schematics with estimated wiring. The table below is spec/table.md of `signoff run signoff/pixel_adc.toml` on 2026-12-22 (8 cores, 1166 s for the spec rows), run on the commit before the one that added it. "Not measured" means that at least one corner gave no value, mostly because the operating point does not converge at ss and 1.08 V. The figures of every row not met, corner by corner, and the parts not built yet are in [signoff/pending](signoff/pending).
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| 16 code centres, DC sweep of the held converter, typical | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
+| 16 code centres, DC sweep of the held converter, every corner | at most 0 |  | codes |  |  |  | not measured |
+| 8 hits (codes 0 1 3 7 8 12 14 15), whole converter with logic, typical | at most 0 | 0 | hits | tt | 0 | 0 | met on the schematic |
+| 8 hits (codes 0 1 3 7 8 12 14 15), whole converter with logic, every corner | at most 0 |  | hits |  |  |  | not measured |
+| clock and control transitions on pixel-side lines between hold and strobe | at most 0 |  | edges |  |  |  | not measured |
+| comparator output transitions beyond one per comparator per conversion, 16 code centres | at most 0 |  | edges |  |  |  | not measured |
+| last stage settled before the 800 ns strobe, every code centre | at least 100 |  | ns |  |  |  | not measured |
+| hit to data-valid, worst of 8 hits | at most 1000 |  | ns |  |  |  | not measured |
+| converter power over a conversion, mid-scale input | at most 50 | 32.798 | uW | tt | 32.798 | 32.798 | met on the schematic |
+| input-referred noise: hold kT/C times copier gm, copier and first stage to the first comparator's bandwidth, estimated from .noise | at most 15 |  | nA |  |  |  | not measured |
+| input-referred noise, stretch | at most 8 |  | nA |  |  |  | not measured (stretch) |
+| 16 code centres with a 50 mV, 1 ns supply step mid-conversion | at most 0 |  | codes |  |  |  | not measured |
+| phase margin of the Traff comparator's feedback loop, least over its input currents | at least 45 |  | deg |  |  |  | not measured |
+| supply and reference ramped from zero, then a mid-scale hit converts correctly | at most 0 | 1 | hits | ss_cold | 0 | 1 | missed on the schematic |
+| DNL, 95th percentile of 200 model draws, untrimmed, sigmas from fixed-seed stage mismatch runs | at most 0.5 |  | LSB |  |  |  | not measured |
+| INL, 95th percentile of 200 model draws, untrimmed | at most 0.75 |  | LSB |  |  |  | not measured |
+| DNL, 95th percentile, stretch | at most 0.25 |  | LSB |  |  |  | not measured (stretch) |
+| largest difference of the model's 15 transition currents from a 1/64 LSB transistor sweep | at most 0.15 |  | LSB |  |  |  | not measured |
+| cocotb bench against the model: failed checks | at most 0 |  | checks |  |  |  | not measured |
+| Icarus reset test: outputs unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
+| stock OpenROAD flow: routing violations | at most 0 |  | violations |  |  |  | not measured |
+| stock OpenROAD flow: worst setup slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| stock OpenROAD flow: worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+
+Other figures of the same circuit at typical, from benches with no locked row, run by hand with ngspice:
+
+| Figure | Value | Bench |
+|---|---|---|
+| held-current error, codes 0 and 15, 1.08 and 1.32 V | 0.061 LSB worst | benches/copier_hold.sp |
+| stage 1 mirror time constant at its smallest current | 26.8 ns | benches/mirror_tau.sp |
+| settle margin before the 800 ns strobe | 500 ns | benches/settle.sp, tt corner of the run above |
+| hit to data_valid, worst of eight | 915.6 ns | benches/hits.sp through scripts/hits.py, tt corner of the run above |
+| largest voltage on the input node | 0.52 V | the same hits run |
+| input-referred noise (estimate) | 5.5 nA | benches/noise.sp, tt corner of the run above |
+
 
 ## Blocks
 
@@ -31,13 +67,10 @@ RESULTS_TABLE
 
 ## Use
 
-Set-up and the main job on a fresh machine (installs what it needs, builds from source, signs off):
+On a fresh machine, the first command installs what the project uses, builds everything from source and passes the tests (`make check`, which CI runs), and the second runs the main job, the whole converter with its logic at typical:
 
     bash .ci/run
-
-The tests alone, once built:
-
-    make check
+    make sim
 
 `make` builds the cell netlists with xschem and the control logic with Yosys onto the kit's cells, `make sim` runs the eight-hit whole-converter transient at typical and prints the codes, and `make check` runs the unit tests and then `signoff run` on every configuration in signoff/.
 
