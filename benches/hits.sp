@@ -1,4 +1,4 @@
-* hits: whole converter with its synthesised control on kit cells, eight hits at 25 MHz
+* hits: two of the eight hits, whole converter with its synthesised control on kit cells at 25 MHz
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ

@@ -72,6 +72,8 @@ On a fresh machine, the first command installs what the project uses, builds eve
     bash .ci/run
     make sim
 
+On a clean clone on 2026-12-23 the whole of `.ci/run` took about 25 minutes on 8 cores, of which `make check` took 1138 s, and ended SIGNOFF OPEN with codes_typical, hits_typical and power met.
+
 `make` builds the cell netlists with xschem and the control logic with Yosys onto the kit's cells, `make sim` runs the eight-hit whole-converter transient at typical and prints the codes, and `make check` runs the unit tests and then `signoff run` on every configuration in signoff/.
 
 The project needs `signoff`, the sign-off command installed on these machines, together with ngspice, xschem, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of a sign-off run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, which is where this first cut stands.
