@@ -28,15 +28,17 @@ Plan review
        released, the residue and its reference released together on
        completion, undecided stage read as 1 and later stages as 0.
      - ``settle`` (extra_toggles, 16 centres and 1/16 LSB either side of the
-       7/8 and 3/4 transitions, with a monotonic flag). At tt the centres
-       give no extra edge (``signoff sim ... settle --corner tt``).
+       7/8 and 3/4 transitions, with a monotonic flag). At tt the 20 inputs
+       give no extra edge and monotonic codes (the sign-off run of
+       2026-12-22); ff_hot gives 4 extra edges, which stand pending.
    * - 2
      - A waiting comparator floats in the Traff dead zone and decides on
        leakage.
      - blocks settles_once at ff_hot
      - Balance switch held until the stage before completes, plus a release
        delay (below).
-     - ``settle`` at ff_hot in the full run; ``supply_step`` at tt and slow.
+     - ``settle`` at ff_hot (pending, above); ``supply_step`` at tt and
+       slow, 0 errors at tt in the same run.
    * - 3
      - Mirror matching against speed: large units make the mirror too slow
        for the strobe.
