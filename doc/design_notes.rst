@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each failure met while the first cut was brought up, with its cause and the
-fix. Simulator and tool traps come last.
+fix. Simulator and tool traps come last. The figures here come from ngspice
+runs at typical made while each fault was open, except where a corner is
+named, and CI does not repeat them.
 
 Circuits
 --------

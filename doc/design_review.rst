@@ -46,7 +46,7 @@ Plan review
      - Units of 4 um2 (2 um by 2 um) on a 0.75 uA standing bias for the
        first cut. Matching against these units is left to the model rows.
      - ``mirror_tau`` (no locked row): 26.8 ns at the smallest current at tt
-       (``ngspice -b benches/mirror_tau.sp``). The slow corners and the model
+       (``ngspice -b benches/mirror_tau.sp`` on the final cells, 2026-12-23). The slow corners and the model
        rows are pending.
    * - 4
      - The copier's drain moves between sample and hold, so the held current
@@ -57,7 +57,7 @@ Plan review
        0.14 V of its tracking value.
      - ``copier_hold`` (no locked row): held error at codes 0 and 15 at 1.08
        and 1.32 V, worst 0.061 LSB against 0.1 at tt with stage 1 as the load
-       (``ngspice -b benches/copier_hold.sp``).
+       (``ngspice -b benches/copier_hold.sp`` on the final cells, 2026-12-23).
    * - 5
      - The input node runs away while the copier holds.
      - harms the front end
@@ -132,4 +132,6 @@ reading yet, so they stand in signoff/pending as one open item:
 * a dump port on each stage, so stage 4's residue goes to its own replica;
 * 0.5 pF MIM decoupling on the four bias lines of the reference bank;
 * the half reference into stage 1 is steady, not steered at hold, because
-  stage 1 stays balanced while the copier tracks.
+  stage 1 stays balanced while the copier tracks;
+* a diode in series with each Traff comparator's NMOS follower, so the
+  output clears the skewed inverter's threshold at small inputs.

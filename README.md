@@ -42,7 +42,7 @@ The first cut converts correctly on transistors at typical (1.2 V, 27 C), from s
 | stock OpenROAD flow: worst setup slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | stock OpenROAD flow: worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 
-Other figures of the same circuit at typical, from benches with no locked row, run by hand with ngspice:
+Other figures of the same circuit at typical. The first two come from benches with no locked row, run by hand with ngspice on the final cells on 2026-12-23, and the rest from the tt corner of the sign-off run above:
 
 | Figure | Value | Bench |
 |---|---|---|
