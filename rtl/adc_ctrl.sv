@@ -3,6 +3,8 @@
 // column clock then counts 20 edges after the synchronised hold before it strobes the bit
 // latches. On the next edge the decoded code is registered with data_valid, hold is cleared
 // so the copier tracks again, and busy stays up for three more clocks while it re-acquires.
+// A stage whose own decision came late raises its slow flag; the decode then keeps that
+// stage's bit and fills every later bit with its complement.
 
 module adc_ctrl (
     input  logic       clk,
@@ -10,6 +12,7 @@ module adc_ctrl (
     input  logic       hit,
     input  logic [4:1] p,
     input  logic [4:1] n,
+    input  logic [3:1] s,
     output logic       hold,
     output logic       strobe,
     output logic [3:0] data,
@@ -51,13 +54,24 @@ module adc_ctrl (
         end
 
     // stage flags to code
-    // The first stage with neither flag reads 1 and every later stage reads 0.
+    // The first slow stage keeps its decision (1 if still undecided) and later bits are its
+    // complement. With no slow stage, the first stage with neither flag reads 1 and later ones 0.
     always_comb begin
-        logic undecided;
-        undecided = 1'b0;
+        logic filled;
+        logic fill;
+        logic bit_value;
+        filled = 1'b0;
+        fill   = 1'b0;
         for (int stage = 1; stage <= 4; stage++) begin
-            decoded[4 - stage] = ~undecided & (p[stage] | ~n[stage]);
-            undecided = undecided | ~(p[stage] | n[stage]);
+            bit_value = p[stage] | ~n[stage];
+            decoded[4 - stage] = filled ? fill : bit_value;
+            if (!filled && !(p[stage] | n[stage])) begin
+                filled = 1'b1;
+                fill   = 1'b0;
+            end else if (!filled && stage < 4 && s[stage]) begin
+                filled = 1'b1;
+                fill   = ~bit_value;
+            end
         end
     end
 
