@@ -5,57 +5,55 @@
 .include ../build/cells/refbank.spice
 .include ../build/cells/copier.spice
 .include ../build/cells/stage_p.spice
-.include ../build/cells/stage_n.spice
 .include ../build/cells/bitlatch.spice
 .include ../spice/pixel_adc.spice
 .include harness.spice
 
 .param vdd=1.2
-.option method=gear reltol=1e-4 noopiter
+.option method=gear reltol=1e-4 noopiter rshunt=1e12
 .csparam supply={vdd}
+* only=K runs point K of the loop alone (scripts/points.py)
+.param only=-1
+.csparam only={only}
 
 vsupply vdd 0 {vdd}
 ireference vdd iref 1u
 .param current=31.25n hold_at=100n strobe_at=900n
+* extremes=1 runs only the centres of codes 0, 7, 8 and 15, for quick corner checks
+.param extremes=0
+.csparam extremes={extremes}
 .include held_converter.spice
 
 .control
-save v(col_p1) v(col_p2) v(col_p3) v(col_p4) v(col_n1) v(col_n2) v(col_n3) v(col_n4)
-let code_errors = 0
-let half = 0.5*supply
+save v(col_p1) v(col_p2) v(col_p3) v(col_p4) v(col_n1) v(col_n2) v(col_n3) v(col_n4) v(col_s1) v(col_s2) v(col_s3)
+shell rm -f levels.txt
 
-foreach centre 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let amps = ($centre + 0.5) * 62.5n
+let index = -1
+foreach expected 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let index = index + 1
+  if (only > -0.5) * (abs(index - only) > 0.5)
+    continue
+  end
+  let inner = ($expected gt 0) * ($expected lt 15) * ($expected ne 7) * ($expected ne 8)
+  if extremes * inner > 0.5
+    continue
+  end
+  let point = $expected + 0.5
+  let amps = point * 62.5n
   alterparam current = $&amps
   reset
   tran 1n 960n
+  set point = "$&point"
 
-  * decode: an undecided stage reads 1 and every later stage 0
-  let reading = 0
-  let weight = 8
-  let open = 1
-  foreach stage 1 2 3 4
-    meas tran up find v(col_p$stage) at=950n
-    meas tran down find v(col_n$stage) at=950n
-    if open > 0.5
-      if up > half
-        let reading = reading + weight
-      else
-        if down < half
-          let reading = reading + weight
-          let open = 0
-        end
-      end
-    end
-    let weight = weight/2
+  * latched levels at the end of the run, decoded by scripts/decode.py
+  let last = length(time) - 1
+  let levels = vector(11)
+  let column = 0
+  foreach line p1 p2 p3 p4 n1 n2 n3 n4 s1 s2 s3
+    let levels[column] = v(col_$line)[last]
+    let column = column + 1
   end
-
-  echo "centre $centre reads $&reading"
-  if reading <> $centre
-    let code_errors = code_errors + 1
-  end
+  echo levels $point $expected $&supply $&levels >> levels.txt
 end
-
-print code_errors
 .endc
 .end

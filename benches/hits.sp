@@ -6,14 +6,13 @@
 .include ../build/cells/refbank.spice
 .include ../build/cells/copier.spice
 .include ../build/cells/stage_p.spice
-.include ../build/cells/stage_n.spice
 .include ../build/cells/bitlatch.spice
 .include ../build/adc_ctrl/adc_ctrl.spice
 .include ../spice/pixel_adc.spice
 .include harness.spice
 
 .param vdd=1.2
-.option method=gear reltol=1e-4 noopiter
+.option method=gear reltol=1e-4 noopiter rshunt=1e12
 .csparam supply={vdd}
 .csparam first_code={first}
 .csparam second_code={second}
@@ -29,6 +28,7 @@ vsupply vdd 0 {vdd}
 vlogic vlogic 0 {vdd}
 vfront front 0 {vdd}
 ireference vdd iref 1u
+rreference vdd iref 1g
 xfront iin 0 front front_end current=0
 isignal front iin pwl(0 {(first+0.5)*lsb} {h1+step} {(first+0.5)*lsb} {h1+step+1n} {(second+0.5)*lsb})
 
@@ -44,11 +44,11 @@ vhit hit_source 0 pwl(0 0
 rhit hit_source hit 1k
 
 * control in the periphery, pixel at the end of 1 mm column lines
-xcontrol clock reset_n hit col_p4 col_p3 col_p2 col_p1 col_n4 col_n3 col_n2 col_n1
+xcontrol clock reset_n hit col_p4 col_p3 col_p2 col_p1 col_n4 col_n3 col_n2 col_n1 col_s3 col_s2 col_s1
 + hold strobe data3 data2 data1 data0 data_valid busy vlogic 0 adc_ctrl
 xhold_line hold pixel_hold 0 column_line
 xstrobe_line strobe pixel_strobe 0 column_line
-xdut vdd 0 iin iref pixel_hold pixel_strobe p4 p3 p2 p1 n4 n3 n2 n1 pixel_adc
+xdut vdd 0 iin iref pixel_hold pixel_strobe p4 p3 p2 p1 n4 n3 n2 n1 s3 s2 s1 pixel_adc
 xout_p1 p1 col_p1 0 column_line
 xout_p2 p2 col_p2 0 column_line
 xout_p3 p3 col_p3 0 column_line
@@ -57,16 +57,26 @@ xout_n1 n1 col_n1 0 column_line
 xout_n2 n2 col_n2 0 column_line
 xout_n3 n3 col_n3 0 column_line
 xout_n4 n4 col_n4 0 column_line
+xout_s1 s1 col_s1 0 column_line
+xout_s2 s2 col_s2 0 column_line
+xout_s3 s3 col_s3 0 column_line
 
 * latches start cleared, so the operating point has one solution
-.nodeset v(xdut.xlatchp1.store_b)={vdd}
-.nodeset v(xdut.xlatchn1.store_b)={vdd}
-.nodeset v(xdut.xlatchp2.store_b)={vdd}
-.nodeset v(xdut.xlatchn2.store_b)={vdd}
-.nodeset v(xdut.xlatchp3.store_b)={vdd}
-.nodeset v(xdut.xlatchn3.store_b)={vdd}
-.nodeset v(xdut.xlatchp4.store_b)={vdd}
-.nodeset v(xdut.xlatchn4.store_b)={vdd}
+.nodeset v(xdut.xlatchp1.m)=0
+.nodeset v(xdut.xlatchn1.m)=0
+.nodeset v(xdut.xlatchp2.m)=0
+.nodeset v(xdut.xlatchn2.m)=0
+.nodeset v(xdut.xlatchp3.m)=0
+.nodeset v(xdut.xlatchn3.m)=0
+.nodeset v(xdut.xlatchp4.m)=0
+.nodeset v(xdut.xlatchn4.m)=0
+.nodeset v(xdut.xlatchs1.m)=0
+.nodeset v(xdut.xlatchs2.m)=0
+.nodeset v(xdut.xlatchs3.m)=0
+
+* bias lines near their levels, for the operating point at the slow corners
+.nodeset v(xdut.nb)=0.39 v(xdut.nc)=0.5 v(xdut.pb)={vdd-0.5} v(xdut.pc)={vdd-0.65} v(iref)=0.68
+
 xload_data3 data3 0 cparasitic c=20f
 xload_data2 data2 0 cparasitic c=20f
 xload_data1 data1 0 cparasitic c=20f

@@ -4,25 +4,25 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .include ../build/cells/refbank.spice
 .include ../build/cells/stage_p.spice
-.include ../build/cells/stage_n.spice
 
 .param vdd=1.2
 .param held=0
-.option method=gear reltol=1e-4 noopiter
+.option method=gear reltol=1e-4 noopiter rshunt=1e12
 .csparam supply={vdd}
 
-* The held current stands in for the copier, so the diode carries Ib + held - Iref/2.
+* The held current stands in for the copier, so the diode carries Ib + held.
 * The mirror's pole sits on its diode node, so the time constant is read from
 * the -3 dB point of that node's transfer.
 vsupply vdd 0 {vdd}
 ireference vdd iref 1u
-xbank vdd 0 iref in1 nb pb pc refbank
+rreference vdd iref 1g
+xbank vdd 0 iref half nb nc pb pc refbank
 iheld in1 0 dc {held} ac 1
-xstage1 vdd 0 in1 in2 dump1 p1 n1 0 done1 nb iref pb pc stage_p
-xstage2 vdd 0 in2 dump2 dump2 p2 n2 done1 done2 nb iref pb pc stage_n
+xstage1 vdd 0 in1 in2 dump1 p1 n1 slow1 0 done1 nb nc pb pc stage_p
+xstage2 vdd 0 in2 dump2 dump2 p2 n2 slow2 done1 done2 nb nc pb pc stage_p
 
 .control
-foreach current 0 1u
+foreach current -0.5u 0.5u
   alterparam held = $current
   reset
   ac dec 40 1k 10g

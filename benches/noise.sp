@@ -5,27 +5,27 @@
 .include ../build/cells/refbank.spice
 .include ../build/cells/copier.spice
 .include ../build/cells/stage_p.spice
-.include ../build/cells/stage_n.spice
 
 .param vdd=1.2
-.option method=gear reltol=1e-4 noopiter
+.option method=gear reltol=1e-4 noopiter rshunt=1e12
 .csparam supply={vdd}
 
 * Everything runs from the tracking operating point, because .op can't hold a
-* floating memory gate. Stage 1 gets the mid-scale held current from iheld and
+* floating memory gate. Stage 1 gets the mid-scale held current, less the half reference, from iheld and
 * its comparator stays balanced, so its node is linear.
 vsupply vdd 0 {vdd}
 ireference vdd iref 1u
+rreference vdd iref 1g
 isignal vdd iin dc 531.25n ac 0
 rfront iin 0 100meg
 cfront iin 0 50f
 vhold hold 0 0
 vbalance release 0 0
-xbank vdd 0 iref in1 nb pb pc refbank
-xcopier vdd 0 iin in1 hold nb iref pb pc copier
-iheld in1 0 dc 531.25n ac 1
-xstage1 vdd 0 in1 in2 dump1 p1 n1 release done1 nb iref pb pc stage_p
-xstage2 vdd 0 in2 in3 dump2 p2 n2 done1 done2 nb iref pb pc stage_n
+xbank vdd 0 iref half nb nc pb pc refbank
+xcopier vdd 0 iin in1 hold half nb nc pb pc copier
+iheld in1 0 dc 31.25n ac 1
+xstage1 vdd 0 in1 in2 dump1 p1 n1 slow1 release done1 nb nc pb pc stage_p
+xstage2 vdd 0 in2 in3 dump2 p2 n2 slow2 done1 done2 nb nc pb pc stage_p
 xload in3 0 cparasitic c=5f
 
 .control

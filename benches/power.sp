@@ -5,13 +5,12 @@
 .include ../build/cells/refbank.spice
 .include ../build/cells/copier.spice
 .include ../build/cells/stage_p.spice
-.include ../build/cells/stage_n.spice
 .include ../build/cells/bitlatch.spice
 .include ../spice/pixel_adc.spice
 .include harness.spice
 
 .param vdd=1.2
-.option method=gear reltol=1e-4 noopiter
+.option method=gear reltol=1e-4 noopiter rshunt=1e12
 .csparam supply={vdd}
 vsupply vdd 0 {vdd}
 ireference vdd iref 1u

@@ -5,14 +5,16 @@
 .include ../build/cells/refbank.spice
 .include ../build/cells/copier.spice
 .include ../build/cells/stage_p.spice
-.include ../build/cells/stage_n.spice
 .include ../build/cells/bitlatch.spice
 .include ../spice/pixel_adc.spice
 .include harness.spice
 
 .param vdd=1.2
-.option method=gear reltol=1e-4 noopiter
+.option method=gear reltol=1e-4 noopiter rshunt=1e12
 .csparam supply={vdd}
+* only=K runs point K of the loop alone (scripts/points.py)
+.param only=-1
+.csparam only={only}
 
 
 * The supply steps up 50 mV as stages 1 and 3 are released and back down as
@@ -27,13 +29,20 @@ ireference vdd iref 1u
 .include held_converter.spice
 
 .control
-save v(col_p1) v(col_p2) v(col_p3) v(col_p4) v(col_n1) v(col_n2) v(col_n3) v(col_n4)
+save v(col_p1) v(col_p2) v(col_p3) v(col_p4) v(col_n1) v(col_n2) v(col_n3) v(col_n4) v(col_s1) v(col_s2) v(col_s3)
 save xdut.xstage1.go xdut.xstage2.go xdut.xstage3.go xdut.xstage4.go
-let code_errors = 0
+shell rm -f levels.txt
 let half = 0.5*supply
 
-foreach centre 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let amps = ($centre + 0.5) * 62.5n
+let index = -1
+foreach expected 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let index = index + 1
+  if (only > -0.5) * (abs(index - only) > 0.5)
+    continue
+  end
+  let point = $expected + 0.5
+  let amps = point * 62.5n
+  set point = "$&point"
   alterparam current = $&amps
 
   * release edges, no step
@@ -56,8 +65,8 @@ foreach centre 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas tran edge when v(xdut.xstage4.go)=half rise=1
   let step4 = edge + 2n
   if step4 > 0.5
-    echo "centre $centre: a stage was never released, so the step can't be placed"
-    let code_errors = code_errors + 1
+    echo "point $point: a stage was never released, so the step can't be placed"
+    echo missing $point $expected >> levels.txt
   else
     alterparam rise1 = $&step1
     alterparam fall2 = $&step2
@@ -66,32 +75,16 @@ foreach centre 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     reset
     tran 1n 960n
 
-    * decode: an undecided stage reads 1 and every later stage 0
-    let reading = 0
-    let weight = 8
-    let open = 1
-    foreach stage 1 2 3 4
-      meas tran up find v(col_p$stage) at=950n
-      meas tran down find v(col_n$stage) at=950n
-      if open > 0.5
-        if up > half
-          let reading = reading + weight
-        else
-          if down < half
-            let reading = reading + weight
-            let open = 0
-          end
-        end
-      end
-      let weight = weight/2
+    * latched levels at the end of the run, decoded by scripts/decode.py
+    let last = length(time) - 1
+    let levels = vector(11)
+    let column = 0
+    foreach line p1 p2 p3 p4 n1 n2 n3 n4 s1 s2 s3
+      let levels[column] = v(col_$line)[last]
+      let column = column + 1
     end
-    echo "centre $centre reads $&reading"
-    if reading <> $centre
-      let code_errors = code_errors + 1
-    end
+    echo levels $point $expected $&supply $&levels >> levels.txt
   end
 end
-
-print code_errors
 .endc
 .end

@@ -9,6 +9,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import points  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "hits.sp"
 PAIRS = [(0, 1), (3, 7), (8, 12), (14, 15)]
@@ -39,17 +42,8 @@ def join(parts):
 
 
 def deck_text(pair, header, netlist):
-    """The bench for one pair. Under sign-off, its header and netlist replace the deck's own models and cells."""
-    text = DECK.read_text()
-    if header:
-        text = re.sub(r"(?m)^\.lib .*\n", "", text)
-        text = re.sub(r"(?m)^\.include \.\./build/cells/.*\n", "", text)
-        text = text.replace(".include harness.spice", f".include {DECK.parent}/harness.spice", 1)
-        lines = text.split("\n")
-        lines[1:1] = [f".include {header}", f".include {netlist}"]
-        text = "\n".join(lines)
-    text = text.replace("../", f"{ROOT}/")
-    text = text.replace(".include harness.spice", f".include {DECK.parent}/harness.spice")
+    """The bench for one pair, with the corner's header and netlist under sign-off."""
+    text = points.deck_text(DECK, header, netlist)
     return text.replace(".param first=0 second=1", f".param first={pair[0]} second={pair[1]}", 1)
 
 

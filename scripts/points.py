@@ -1,0 +1,128 @@
+#!/usr/bin/env python3
+"""Run a converter deck one point per ngspice process, side by side, and join its figures.
+
+The deck holds `.param only=-1` and skips every point of its loop but number `only`
+when that is set, so each process runs one point from its own operating point.
+"""
+
+import argparse
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import decode  # noqa: E402
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+RULES = {"sum": sum, "min": min, "max": max}
+ONLY = ".param only=-1"
+
+
+def deck_text(deck, header, netlist):
+    """The deck with absolute paths; under sign-off its header and netlist replace the deck's own models and cells."""
+    text = deck.read_text()
+    if header:
+        # the header's own parameters (vdd, a row's 'at') win over the deck's defaults
+        for name in re.findall(r"(?m)^\.param (\w+)=\S+\s*$", Path(header).read_text()):
+            text = re.sub(rf"(?m)^\.param {name}=\S+\s*\n", "", text)
+        text = re.sub(r"(?m)^\.lib .*\n", "", text)
+        text = re.sub(r"(?m)^\.include \.\./build/cells/.*\n", "", text)
+        lines = text.split("\n")
+        lines[1:1] = [f".include {header}", f".include {netlist}"]
+        text = "\n".join(lines)
+    for name in re.findall(r"(?m)^\.param (\w+)=\S+\s*$", text):
+        value = os.environ.get(f"SIGNOFF_{name.upper()}")
+        if value is not None:
+            text = re.sub(rf"(?m)^\.param {name}=\S+\s*$", f".param {name}={value}", text)
+    text = text.replace("../", f"{ROOT}/")
+    return re.sub(r"(?m)^\.include (\w+\.spice)$", rf".include {deck.parent}/\1", text)
+
+
+def failures(log, may_fail):
+    """ngspice errors in a log, less the failed measures that the deck expects."""
+    found = []
+    for line in log.splitlines():
+        if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted", line):
+            measure = re.match(r"\s*Error: measure\s+(\w+)\s", line)
+            if measure and measure.group(1) in may_fail:
+                continue
+            found.append(line.strip())
+    return found
+
+
+def figures(log, names):
+    """The last 'name = number' of each name that a log prints."""
+    found = {}
+    for name in names:
+        values = re.findall(rf"(?m)^\s*(?:\w+\.)?{name}\s*=\s*({NUMBER})\s*$", log)
+        if values:
+            found[name] = float(values[-1])
+    return found
+
+
+def join(parts, rules):
+    """Each figure joined over the runs that print it; a figure no run prints is left out."""
+    if not parts:
+        raise ValueError("no point ran")
+    joined = {}
+    for name, rule in rules.items():
+        values = [part[name] for part in parts if name in part]
+        if values:
+            joined[name] = RULES[rule](values)
+    return joined
+
+
+def run(index, text, folder, may_fail, rules):
+    work = folder / f"point_{index}"
+    work.mkdir(parents=True, exist_ok=True)
+    deck = work / "run.sp"
+    deck.write_text(text.replace(ONLY, f".param only={index}", 1))
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=work)
+    log = done.stdout + done.stderr
+    (work / "run.log").write_text(log)
+    errors = failures(log, may_fail)
+    if done.returncode != 0 or errors:
+        raise RuntimeError(f"ngspice failed at point {index}: {errors[:2]}; see {work / 'run.log'}")
+    levels = work / "levels.txt"
+    return figures(log, rules), levels.read_text() if levels.exists() else ""
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck", type=Path)
+    parser.add_argument("--count", type=int, required=True, help="points in the deck's loop")
+    parser.add_argument("--join", nargs="*", default=[], help="figure=sum|min|max")
+    parser.add_argument("--may-fail", nargs="*", default=[], help="measures that may fail")
+    parser.add_argument("--decode", action="store_true", help="decode the joined levels.txt")
+    parser.add_argument("--workers", type=int, default=min(4, os.cpu_count() or 1))
+    arguments = parser.parse_args()
+    rules = dict(item.split("=", 1) for item in arguments.join)
+    if any(rule not in RULES for rule in rules.values()):
+        raise ValueError(f"unknown rule in {arguments.join}")
+    text = deck_text(arguments.deck.resolve(), os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"))
+    if ONLY not in text:
+        raise ValueError(f"{arguments.deck} has no '{ONLY}' line")
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / arguments.deck.stem)).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    with concurrent.futures.ThreadPoolExecutor(arguments.workers) as pool:
+        results = list(pool.map(lambda index: run(index, text, folder, set(arguments.may_fail), rules),
+                                range(arguments.count)))
+    for name, value in join([figure for figure, _ in results], rules).items():
+        print(f"{name} = {value:g}")
+    if arguments.decode:
+        levels = "".join(text for _, text in results)
+        (folder / "levels.txt").write_text(levels)
+        sys.argv = ["decode.py", str(folder / "levels.txt")]
+        decode.main()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ValueError, RuntimeError, OSError) as error:
+        print(f"points: {error}", file=sys.stderr)
+        sys.exit(1)
