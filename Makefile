@@ -9,6 +9,7 @@ all: cells logic
 
 include mk/cells.mk
 include mk/logic.mk
+include mk/layout.mk
 
 # ngspice start-up file for runs by hand, with the kit's compiled models
 build/spiceinit/.spiceinit:
