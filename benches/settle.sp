@@ -46,6 +46,8 @@ let latest = 0
 let extra_toggles = 0
 let missing = 0
 let clearance_mv = 1000
+let low_trip = 0
+let high_trip = 0
 
 if near > 0.5
   set points = ( 3.9375 4.0625 7.9375 8.0625 11.9375 12.0625 )

@@ -1,13 +1,15 @@
 Design notes
 ============
 
-Each failure met while the first cut was brought up, with its cause and the
-fix. Simulator and tool traps come last. The figures here come from ngspice
-runs at typical made while each fault was open, except where a corner is
-named, and CI does not repeat them.
+Each failure met while the converter was brought up, with its cause and the
+fix. The first cut's notes come first and the corner and matching work after
+them; some of the first cut's fixes were replaced later, and the later note
+says so. Simulator and tool traps come last. The figures come from ngspice
+runs made while each fault was open, at typical unless a corner is named, and
+CI does not repeat them.
 
-Circuits
---------
+First cut
+---------
 
 Stage 4 flipped after deciding
   At the code 8 centre stage 4 decided n, then fired p 200 ns later. Its
@@ -88,6 +90,150 @@ Centre 7 reads 8 at ff_hot
   the transitions. Neither has been traced yet. The copier's held error at
   ff and 70 C was 0.075 LSB in its own bench, too small to explain it alone.
 
+Corners and matching
+--------------------
+
+The second round of work sized the converter for the four locked corners and
+its matching budget. Figures are from ``signoff sim`` runs of 2026-12-23 on
+the schematics, except where the extracted layout is named.
+
+stage_n could not follow a PMOS stage
+  stage_n's input is an NMOS diode at one gate voltage (0.2 to 0.45 V over the
+  corners), below the 0.38 V that the previous stage's cascoded NMOS sink
+  needs, and its PMOS references ran out of compliance at ff, 1.32 V, 70 C.
+  Every stage is now stage_p. A PMOS stage sources its residue into the next
+  PMOS stage's diode, so the sign alternates: stages 2 and 4 see the residue
+  negated, and the pixel wires their p output to the n latch. The stage's
+  references are NMOS only (an Iref sink steered to the residue or the dump,
+  and a fixed 2 Ib - Iref/2 sink), and stage 1's half reference moved into the
+  copier (below).
+
+x2 copy error from the diode's drain voltage
+  With a plain diode as the mirror's input and LV-cascoded copies, the copy
+  was 0.6 to 2.5 % off across the corners, because the diode's drain sits
+  hundreds of mV from the copies' cascode sources. The input is now an
+  LV-cascoded diode (Xma with Xmac on pc, the gate line taken from the
+  cascode drain), which brings the error under 0.2 %. The price is headroom
+  (below).
+
+Headroom of 50 mV is out of reach at the extreme codes
+  Over the mirror's 5:1 current range (0.25 to 1.25 uA) the unit and its LV
+  cascode share a window of Vsg(Imin) - Vdsat(Imax) - Vdsat(cascode), about
+  0.12 V at ff with a PMOS Vt of 0.27 V, so both can't keep 50 mV at both
+  codes. Three attempts, each measured with the headroom bench at the four
+  corners: (1) pc at vdd - 0.65 V with the LV-cascoded diode, least margin
+  15 to 27 mV at tt and ss and -56 to -86 mV at ff_hot (Xmac); (2) a plain
+  diode input, margins above 50 mV in the stage but the copy error above;
+  (3) the copier's output-cascode bias without its own unit cascode, which
+  had 3 mV across it at ss_cold (outunitcas, -128 mV), now 0.17 V. What is
+  left: the stage 1 mirror units at 17 to 19 mV at code 15 and tt, the
+  copier's memory cascode at -18 mV at code 0 and tt, and the memory
+  transistor at -82 mV at code 15 and ff_hot. The row stands pending with
+  these figures.
+
+No operating point at ss_cold, "trouble with node iref"
+  The whole converter found no operating point at ss, 1.08 V, 0 C, and
+  transients stopped with "trouble with node iref". What made it converge,
+  together: a 1 TOhm shunt on every node (rshunt, 0.03 nA of held current,
+  see above), a 1 GOhm resistor across the reference source so that iref has
+  a DC path while the operating point is searched, the strobe starting high
+  so the bit latches are transparent at time zero and have one solution,
+  nodesets on the four bias lines, and noopiter. ngspice's optran gave an
+  operating point whose bias lines were 5 mV off and still drifting, so it
+  is not used.
+
+Traff loop margin 27 degrees, found late
+  A first loop-gain script wrote the two AC runs with wrdata, which writes
+  an x and a y column for every vector, and read the frequency as the
+  imaginary part, so it reported more than 90 degrees everywhere. The
+  comparator_loop bench, which forms Blackman's ratio inside ngspice, gave 27
+  degrees at tt for an input 7.8 nA on the n side. A 13 fF MIM Miller
+  capacitor (3 by 3 um) between x and y now gives 57.8 to 59.5 degrees at
+  the four corners over inputs from -450 to +450 nA. At +250 nA and more, y
+  sits at a rail and the loop gain is below 1.
+
+A decision undone near threshold
+  One sixteenth of an LSB from a transition, stage 1's comparator decided,
+  then drifted back across its detector about 800 ns after hold as the held
+  current and bias lines crept, and p fell. Each stage now latches its
+  decision in a first-wins latch set by the detector that trips first and
+  cleared while the comparator is balanced, so p and n change at most once
+  per conversion.
+
+Late decisions read as 12 for 8
+  Round 2's finding 13. Each stage has a 60 ns timer started at its release;
+  a stage still undecided when it ends latches a slow flag (s1 to s3 go to
+  the column). The decode keeps the first slow stage's bit (1 if still
+  undecided) and fills every later bit with its complement. The
+  late_decision bench bisects to a stage 1 decision about 650 ns after hold
+  on each side of the 7/8 transition. On the n side it finds one (644 ns at
+  tt, reading 7). On the p side the latest decision it finds is 323 ns after
+  hold (reading 8): nearer the threshold stage 1's y first swings to the n
+  side and the first-wins latch keeps n, so the decision time on that side
+  is bounded by the latch.
+
+Half reference sigma 0.8 %
+  The half reference for stage 1 is a PMOS copy of pb, which comes from an
+  NMOS copy of the reference diode, so it carries two ratios: 0.64 % from the
+  NMOS pair and 0.52 % from the PMOS pair, 0.80 % in all against 0.5 %. A
+  first try with 2u/48u NMOS and 4u/16u PMOS units met the sigma but moved
+  every stage's Iref step 15 % low (852 nA), because 2u/48u devices do not
+  carry the 1u/24u units' current at the same gate voltage. The reference
+  diode and the pb generator are now eight strings of two 1u/24u stage units
+  each (the units' W/L and current density at four times their area), and
+  the pb diode and half units are 4u/16u. The half sigma is 0.33 to 0.47 %
+  at tt and ss_cold.
+
+Iref step 2 % low
+  The stage's Iref step is 970 to 980 nA against the reference's 1 uA, while
+  the half reference is 497 to 498 nA. The reference diode's drain sits at
+  its gate voltage (about 0.39 V) and the stage units' drains at their
+  cascodes' sources (about 0.2 V). It is a systematic error of about 16 nA
+  at stage 1's reference and will be taken into the model's parameters; a
+  reference with its drain held at the units' level is the fix if the DNL
+  needs it.
+
+A spare stage disturbed the converter
+  The settle bench first measured the detector thresholds on a spare stage
+  on the pixel's own bias lines, with its y ramped across the supply. At
+  ff_hot six of sixteen centres read one code low. The ramp moved the spare's
+  x, which coupled into nc and pc through the gate capacitance of its wide
+  cascodes. The spare now has its own bank. The bias lines carry no
+  decoupling, so the same coupling exists between the pixel's own stages when
+  their x swings; it is part of every conversion the benches run.
+
+Mismatch bench measured the amplifier
+  The first stage_mismatch deck held x at half the supply with the comparator
+  balanced, so the current into the source included the diode-connected
+  inverter's own current, and the residue source shared its node with the
+  dump through the open completion switch. The deck now holds x and y both,
+  forces completion and the steering, and gives every operating point one
+  solution.
+
+Transmission gates at mid-rail at ss_cold
+  A 0.3 um transmission gate between 0.55 V nodes at ss, 1.08 V, 0 C measures
+  440 kOhm (34 kOhm at 0.4 V). The residue and steering gates see that, so
+  stage 4's input took over 200 ns to follow stage 3's completion in the
+  start-up run. At 2 um the four centres tried at ss_cold (3.5, 7.5, 8.5
+  and 12.5) read the same and completed within 3 ns of the 0.3 um gates, so
+  the gates stay at 0.3 um; the layout's decision time row covers their
+  delay.
+
+Bias lines settle in about 5 us
+  With no decoupling and 1 uA generators, nb, nc, pb, pc and the half line
+  come within 1 mV of their final level 4.7 to 4.9 us after a 2 us supply
+  and reference ramp at ss_cold, because nb drives the gates of about 90
+  units of 24 um2. A hit 3 us after the ramp read 9 for 8; the startup bench
+  now hits 5 us after the ramp and prints the settling time.
+
+Copier held error on the extracted layout
+  The held error is 0.106 LSB at tt and 0.138 LSB at ff_hot on the extracted
+  copier, against the project's own 0.1 (0.061 and 0.099 on the schematic).
+  Most of the code 0 figure is settling of stage 1's input, still moving 150
+  ns after hold, and falls to 0.042 LSB by 650 ns. Charge coupled into node
+  g from the switched lines is worth about 1 LSB per fF, which the track
+  order in layout/copier.tcl keeps small.
+
 Benches and simulation
 ----------------------
 
@@ -117,11 +263,10 @@ No operating point at ss_cold
   At ss, 1.08 V, 0 C every dc_codes centre fails its operating point, with
   and without noopiter, gmin and source stepping. A 1 TOhm shunt on every
   node (rshunt) makes it converge, so some internal device node is left
-  without a DC path at 0 C. We did not adopt rshunt, because it also leaks
-  0.4 pA from the hold capacitor, about 14 nA of held current over a
-  conversion. ss at 70 C fails the same way, so the supply or the process
-  corner matters and not the temperature. The slow rows stand pending until
-  the node is found.
+  without a DC path at 0 C. We did not adopt rshunt at first, because we
+  put its leak from the hold capacitor at 14 nA of held current. That was
+  wrong by about 500 times: 0.4 pA for 800 ns on about 290 fF is 1.1 uV, or
+  about 0.03 nA. The corner work below adopts it.
 
 Edges counted at the window's end
   The first settle bench masked each flag with its time window before

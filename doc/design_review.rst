@@ -2,10 +2,13 @@ Design review
 =============
 
 The plan was reviewed before design by readers who had only the specification
-and the plan, and a second reading of the plan added three cases. Each row
-below gives the failing case, how much it matters, what the design does about
-it and the test that covers it now. "Covered" means the named bench runs the
-case at the corners that its row names. Figures name the run that made them.
+and the plan, and a second reading of the plan added three cases. A second
+review read the first cut as built (round 2), and a third read the changes
+made while the converter was sized for the corners (round 3). Each row gives
+the failing case, how much it matters, what the design does about it and the
+test that covers it now. "Covered" means the named bench runs the case at the
+corners that its row names. Figures name the run that made them; "the
+sign-off run" is the one in the README.
 
 Plan review
 -----------
@@ -27,27 +30,26 @@ Plan review
      - Signed residues on a standing bias, comparators held balanced until
        released, the residue and its reference released together on
        completion, undecided stage read as 1 and later stages as 0.
-     - ``settle`` (extra_toggles, 16 centres and 1/16 LSB either side of the
-       7/8 and 3/4 transitions, with a monotonic flag). At tt the 20 inputs
-       give no extra edge and monotonic codes (the sign-off run of
-       2026-12-22); ff_hot gives 4 extra edges, which stand pending.
+     - ``settle`` (extra_toggles over the 16 centres at every corner, and
+       1/16 LSB either side of the 3/4, 7/8 and 11/12 transitions for the
+       detector clearance). Each stage now also latches its first decision,
+       so p and n change at most once.
    * - 2
      - A waiting comparator floats in the Traff dead zone and decides on
        leakage.
      - blocks settles_once at ff_hot
      - Balance switch held until the stage before completes, plus a release
        delay (below).
-     - ``settle`` at ff_hot (pending, above); ``supply_step`` at tt and
-       slow, 0 errors at tt in the same run.
+     - ``settle`` at every corner; ``supply_step`` at tt, ss_cold and
+       ss_hot.
    * - 3
      - Mirror matching against speed: large units make the mirror too slow
        for the strobe.
      - blocks settle_margin
-     - Units of 4 um2 (2 um by 2 um) on a 0.75 uA standing bias for the
-       first cut. Matching against these units is left to the model rows.
-     - ``mirror_tau`` (no locked row): 26.8 ns at the smallest current at tt
-       (``ngspice -b benches/mirror_tau.sp`` on the final cells, 2026-12-23). The slow corners and the model
-       rows are pending.
+     - PMOS units of 8 um2 (2 um by 4 um) on a 0.75 uA standing bias, with
+       the x2 gain sigma at 0.49 to 0.58 % (round 2, finding 12).
+     - ``mirror_tau`` (no locked row) and ``stage_mismatch``; the model rows
+       are pending.
    * - 4
      - The copier's drain moves between sample and hold, so the held current
        depends on the supply and the code.
@@ -55,9 +57,9 @@ Plan review
      - Cascoded memory transistor with the diode taken from the cascode
        drain, plus an output cascode that keeps the cascode drain within
        0.14 V of its tracking value.
-     - ``copier_hold`` (no locked row): held error at codes 0 and 15 at 1.08
-       and 1.32 V, worst 0.061 LSB against 0.1 at tt with stage 1 as the load
-       (``ngspice -b benches/copier_hold.sp`` on the final cells, 2026-12-23).
+     - ``copier_hold`` in signoff/copier.toml on the extracted copier: 0.106
+       LSB at tt, 0.067 at ss_cold and 0.138 at ff_hot against the project's
+       0.1 (``signoff run signoff/copier.toml``, 2026-12-23), pending.
    * - 5
      - The input node runs away while the copier holds.
      - harms the front end
@@ -85,6 +87,48 @@ Plan review
 Second reading of the plan
 --------------------------
 
+These rows are numbered S1 to S3, apart from the later rounds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Just above 500 nA stage 1 decides within 10 ns of the strobe and
+       stage 2 has no time, so the decode gives 12 where 8 is right and the
+       code falls as the input rises.
+     - breaks monotonicity near transitions
+     - Slow flags and the decode of round 2, finding 13.
+     - ``late_decision``.
+   * - S2
+     - A stage completes before its own mirror has settled, so the next
+       stage can start on a residue of the wrong sign.
+     - blocks code rows near transitions
+     - Each stage now holds its comparator balanced for a release delay
+       (about 90 ns at tt, a unit current discharging a gate capacitor)
+       after its release input rises. The residue itself is released at
+       completion, so the next mirror settles during the delay. Stage 1's
+       delay also covers the copier's settling after hold.
+     - ``settle`` near-transition points.
+   * - S3
+     - The supply step at 400 ns meets only settled comparators.
+     - the supply_step row tests nothing mid-decision
+     - ``supply_step`` now steps the supply 50 mV up or down 2 ns after each
+       stage's own release edge, found in a first run without steps.
+     - ``supply_step`` at tt, ss_cold and ss_hot.
+
+
+Round 2: the first cut as built
+-------------------------------
+
+One reader with the specification, the plan and the first cut's netlists,
+benches and notes, plus operating points run by hand at ss, 1.08 V, 0 C.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 10 28 28
@@ -95,43 +139,76 @@ Second reading of the plan
      - Fix
      - Covered by
    * - 9
-     - Just above 500 nA stage 1 decides within 10 ns of the strobe and
-       stage 2 has no time, so the decode gives 12 where 8 is right and the
-       code falls as the input rises.
-     - breaks monotonicity near transitions
-     - Still open. The decode follows the plan's rule. A delayed completion
-       latch would fix it and is not built.
-     - ``settle`` runs 1/16 LSB either side of the 7/8 and 3/4 transitions,
-       which at tt does not make stage 1 late enough to show the case.
-       Listed in signoff/pending.
+     - Detector thresholds do not track the Traff trip: at ff_hot the
+       follower clamp falls about 0.17 V while the fixed PMOS detector's
+       threshold rises with vdd, so the code 7 centre reads 8.
+     - blocks codes_corners, settles_once and dnl at ff_hot
+     - Detectors are ratioed replicas of the amplifier inverter (4 NMOS
+       units against 1 PMOS for the low threshold, the mirror for the high
+       one), so they move with its trip.
+     - ``dc_codes`` at ff_hot (code 7 reads 7); ``settle`` with near=1
+       prints the least clearance (detector_clearance row). At ff_hot the
+       clearance is negative 1/16 LSB from the transitions, because those
+       transitions sit more than 1/16 LSB off; pending.
    * - 10
-     - A stage completes before its own mirror has settled, so the next
-       stage can start on a residue of the wrong sign.
-     - blocks code rows near transitions
-     - Each stage now holds its comparator balanced for a release delay
-       (about 90 ns at tt, a unit current discharging a gate capacitor)
-       after its release input rises. The residue itself is released at
-       completion, so the next mirror settles during the delay. Stage 1's
-       delay also covers the copier's settling after hold.
-     - ``settle`` near-transition points.
+     - Traff loop margin of 10 to 30 degrees, and node fs with no DC path
+       when balanced.
+     - blocks comparator_stable and every slow row
+     - The follower's series diode is gone, so fs no longer exists. A 13 fF
+       Miller capacitor from x to y.
+     - ``comparator_loop`` at the four corners, eleven inputs from -450 to
+       +450 nA; a gain above 1 that never crosses fails. 57.8 to 59.5
+       degrees on the schematic (``signoff sim``, 2026-12-23).
    * - 11
-     - The supply step at 400 ns meets only settled comparators.
-     - the supply_step row tests nothing mid-decision
-     - ``supply_step`` now steps the supply 50 mV up or down 2 ns after each
-       stage's own release edge, found in a first run without steps.
-     - ``supply_step`` at tt, ss_cold and ss_hot.
-
-Changes since the review
-------------------------
-
-The first cut changed the plan in ways that have not had the review's
-reading yet, so they stand in signoff/pending as one open item:
-
-* a release delay in every stage (row 10);
-* an output cascode and a 0.25 uA floor current in the copier;
-* a dump port on each stage, so stage 4's residue goes to its own replica;
-* 0.5 pF MIM decoupling on the four bias lines of the reference bank;
-* the half reference into stage 1 is steady, not steered at hold, because
-  stage 1 stays balanced while the copier tracks;
-* a diode in series with each Traff comparator's NMOS follower, so the
-  output clears the skewed inverter's threshold at small inputs.
+     - Bias lines settle in 10 us, so a hit 3 us after the ramp misreads.
+     - blocks power_up at ss
+     - Generators at 1 uA each, no decoupling capacitors.
+     - ``startup`` with the hit 5 us after a 2 us ramp, printing the bias
+       settling time (4.9 us to 1 mV at ss_cold).
+   * - 12
+     - Stage 1 decision point sigma about 31 nA.
+     - blocks dnl and inl
+     - NMOS-only references of 1u/24u units on a 0.75 uA bias, 8 um2 PMOS
+       mirror units, a half reference from strings of stage units (4x area)
+       and 4u/16u PMOS units.
+     - ``stage_mismatch`` (32 copies, each with its own bank, two samples):
+       decision point 6.7 to 9.3 nA at tt and 7.0 to 9.8 nA at ss_cold,
+       x2 gain 0.49 to 0.58 %, half reference 0.33 to 0.47 %, stage Iref
+       step 0.45 to 0.64 % (``signoff sim signoff/pixel_adc.toml
+       stage_mismatch --samples 2``, 2026-12-23, schematic stage).
+   * - 13
+     - A late decision truncates the chain: 1100 = 12 read for 8.
+     - breaks monotonicity near every major transition
+     - A 60 ns timer per stage and a slow flag latched when the stage has
+       not decided by then; adc_ctrl keeps the first slow stage's bit and
+       fills the later bits with its complement.
+     - ``late_decision`` bisects each side of the 7/8 transition and reads 8
+       and 7 at tt and ss_cold. On the p side the latest decision found is
+       about 320 ns after hold, because nearer the threshold the first-wins
+       latch takes the n side.
+   * - 14
+     - More floating nodes in the whole held converter.
+     - blocks every slow row
+     - rshunt of 1 TOhm (0.03 nA of held current), 1 GOhm across the
+       reference source, strobe high at time zero, bias-line nodesets.
+     - ``dc_codes``, ``settle``, ``supply_step`` and ``hits`` at ss_cold and
+       ss_hot.
+   * - 15
+     - stage_n's input headroom.
+     - margin at ss_cold
+     - stage_n is gone; every stage is stage_p with LV cascodes.
+     - ``headroom`` prints the least margin and its device at the four
+       corners: -17 to -20 mV (copier memory cascode) at tt and ss, -82 mV
+       (memory transistor) at ff_hot; pending, with three attempts in the
+       design notes.
+   * - 16
+     - The model's mismatch would have worked round sign-off.
+     - the dnl and inl figures
+     - The rows carry samples; stage_mismatch takes the kit's mismatch only
+       through them.
+     - The model bench, pending.
+   * - 17
+     - A 1/64 LSB sweep cannot be transients.
+     - CI time
+     - The model agreement will use a DC sweep of the released stage chain.
+     - The model bench, pending. CI time is recorded in the README.
