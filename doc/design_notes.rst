@@ -181,8 +181,9 @@ Half reference sigma 0.8 %
   carry the 1u/24u units' current at the same gate voltage. The reference
   diode and the pb generator are now eight strings of two 1u/24u stage units
   each (the units' W/L and current density at four times their area), and
-  the pb diode and half units are 4u/16u. The half sigma is 0.33 to 0.47 %
-  at tt and ss_cold.
+  the pb diode and half units are 4u/16u. The half sigma is 0.36 to 0.51 %
+  over two samples at tt and ss_cold in the sign-off run; the 0.507 % of one
+  ss_cold sample misses, and the row stands pending.
 
 Iref step 2 % low
   The stage's Iref step is 970 to 980 nA against the reference's 1 uA, while
@@ -227,12 +228,71 @@ Bias lines settle in about 5 us
   now hits 5 us after the ramp and prints the settling time.
 
 Copier held error on the extracted layout
-  The held error is 0.106 LSB at tt and 0.138 LSB at ff_hot on the extracted
+  The held error is 0.103 LSB at tt and 0.140 LSB at ff_hot on the extracted
   copier, against the project's own 0.1 (0.061 and 0.099 on the schematic).
   Most of the code 0 figure is settling of stage 1's input, still moving 150
   ns after hold, and falls to 0.042 LSB by 650 ns. Charge coupled into node
   g from the switched lines is worth about 1 LSB per fF, which the track
   order in layout/copier.tcl keeps small.
+
+Crossings of the ranges
+-----------------------
+
+The specification's ranges cross at corners the locked table does not name.
+signoff/crossings/pixel_adc_crossings.toml runs the shortest bench of each
+block there (dc_codes at the centres of codes 0, 7, 8 and 15, comparator_loop,
+copier_hold); it was started and stopped to leave the cores to the sign-off
+run, so it has no results yet, and corner_crossings stays in signoff/pending.
+The figures we have come from the round 3 review's own runs of stage 1 alone
+on the schematic (ideal input, next stage as load):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Release delay (ns)
+     - Slow timer (ns)
+     - Decision at code 8 / 7 (ns)
+     - Decision at +1/16 / -1/16 LSB (ns)
+   * - tt, 1.2 V, 27 C
+     - 90
+     - 148
+     - 52 / 49
+     - 245 / 279
+   * - ss, 1.08 V, 0 C
+     - 103
+     - 164
+     - 43 / 40
+     - 205 / 177
+   * - ss, 1.08 V, 70 C
+     - 89
+     - 143
+     - 53 / 51
+     - 247 / 220
+   * - ff, 1.32 V, 70 C
+     - 84
+     - 141
+     - 62 / 61
+     - 298 / never
+   * - ff, 1.08 V, 70 C
+     - 67
+     - 112
+     - 56 / 54
+     - 250 / never
+   * - sf, 1.08 V, 0 C
+     - 85
+     - 139
+     - 43 / 42
+     - 207 / 202
+   * - fs, 1.08 V, 70 C
+     - 76
+     - 124
+     - 55 / 53
+     - 248 / 321
+
+"Never" is round 3's finding 18: at ff the comparator's y stops between the
+detector thresholds for small inputs on the n side. ss with bcs passives and
+ff with wcs passives have not been run.
 
 Benches and simulation
 ----------------------

@@ -47,7 +47,7 @@ Plan review
        for the strobe.
      - blocks settle_margin
      - PMOS units of 8 um2 (2 um by 4 um) on a 0.75 uA standing bias, with
-       the x2 gain sigma at 0.49 to 0.58 % (round 2, finding 12).
+       the x2 gain sigma at 0.60 to 0.67 % (round 2, finding 12).
      - ``mirror_tau`` (no locked row) and ``stage_mismatch``; the model rows
        are pending.
    * - 4
@@ -57,8 +57,8 @@ Plan review
      - Cascoded memory transistor with the diode taken from the cascode
        drain, plus an output cascode that keeps the cascode drain within
        0.14 V of its tracking value.
-     - ``copier_hold`` in signoff/copier.toml on the extracted copier: 0.106
-       LSB at tt, 0.067 at ss_cold and 0.138 at ff_hot against the project's
+     - ``copier_hold`` in signoff/copier.toml on the extracted copier: 0.103
+       LSB at tt, 0.069 at ss_cold and 0.140 at ff_hot against the project's
        0.1 (``signoff run signoff/copier.toml``, 2026-12-23), pending.
    * - 5
      - The input node runs away while the copier holds.
@@ -171,11 +171,10 @@ benches and notes, plus operating points run by hand at ss, 1.08 V, 0 C.
      - NMOS-only references of 1u/24u units on a 0.75 uA bias, 8 um2 PMOS
        mirror units, a half reference from strings of stage units (4x area)
        and 4u/16u PMOS units.
-     - ``stage_mismatch`` (32 copies, each with its own bank, two samples):
-       decision point 6.7 to 9.3 nA at tt and 7.0 to 9.8 nA at ss_cold,
-       x2 gain 0.49 to 0.58 %, half reference 0.33 to 0.47 %, stage Iref
-       step 0.45 to 0.64 % (``signoff sim signoff/pixel_adc.toml
-       stage_mismatch --samples 2``, 2026-12-23, schematic stage).
+     - ``stage_mismatch`` (32 copies, each with its own bank, two samples at
+       tt and ss_cold, extracted stage_p, the sign-off run): decision point
+       6.9 to 8.4 nA, x2 gain 0.60 to 0.67 %, half reference 0.36 to 0.51 %
+       (one ss_cold sample misses 0.5 %, pending).
    * - 13
      - A late decision truncates the chain: 1100 = 12 read for 8.
      - breaks monotonicity near every major transition
@@ -183,7 +182,9 @@ benches and notes, plus operating points run by hand at ss, 1.08 V, 0 C.
        not decided by then; adc_ctrl keeps the first slow stage's bit and
        fills the later bits with its complement.
      - ``late_decision`` bisects each side of the 7/8 transition and reads 8
-       and 7 at tt and ss_cold. On the p side the latest decision found is
+       and 7 at tt (the sign-off run). The ss_cold run by hand stopped at its
+       30-minute limit while the machine was shared, so it has no figure. On
+       the p side the latest decision found is
        about 320 ns after hold, because nearer the threshold the first-wins
        latch takes the n side.
    * - 14
@@ -212,3 +213,89 @@ benches and notes, plus operating points run by hand at ss, 1.08 V, 0 C.
      - CI time
      - The model agreement will use a DC sweep of the released stage chain.
      - The model bench, pending. CI time is recorded in the README.
+
+Round 3: the changes made for the corners
+-----------------------------------------
+
+One reader with the specification, the plan, the changes to it and the
+netlists as they stood during sizing, running small ngspice decks of its own
+on the schematics (stage 1 alone at tt, ss_cold, ss_hot, ff_hot and the
+crossings ff 1.08 V 70 C, sf 1.08 V 0 C and fs 1.08 V 70 C, whole-pixel
+transients, headroom operating points) and reading adc_ctrl. The mismatch
+figures of finding 23 are a numpy estimate from per-device sigmas, not the
+kit's mismatch models. The reader found sound: the alternating sign and the
+swapped latches of stages 2 and 4, the steering gates' conduction at ss_cold
+(drops of 174 and 68 mV with the cascodes behind them keeping 159 and 95 mV),
+the half reference steered in the copier (track and hold within 1.2 nA), the
+first-wins latch against release kicks (2 to 3 mV against detector offsets of
+66 to 172 mV) and 50 mV supply steps, the slow-flag decode, the bias lines'
+movement during a conversion (4 mV at most) and the dump replicas.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - At ff the comparator's y parks about 106 mV above the inverter trip
+       while the high detector sits 157 mV above it, so for inputs of -3.9
+       to -11.7 nA stage 1 never completes and the undecided rule reads 1:
+       about 486 to 500 nA reads 8.
+     - high: finding 9 is not closed at ff
+     - Open. A smaller detector ratio, a follower with a larger Vgs or
+       thresholds referred to a follower replica.
+     - ``settle`` with near=1 (detector_clearance, pending).
+   * - 19
+     - The ratioed detectors draw crowbar current while a stage waits:
+       5.1 uA a stage at tt, 56 uW while tracking.
+     - medium: the power row
+     - Open. Enable the detectors from go.
+     - ``power``: 50.9 uW at tt in the sign-off run, pending.
+   * - 20
+     - Stage 1 is released before the hold transient has settled: the
+       comparator current at release at code 7 is +5, -32 and +36 nA against
+       a settled -65, -66 and -53 nA (tt, ss_cold, ff_hot), so the 7/8
+       transition moves 1 to 7 nA, which a DC sweep can't see.
+     - medium: dnl and model_agreement
+     - Open. Hold the copier's output node near stage 1's input while
+       tracking, or a longer stage 1 release delay.
+     - The model bench's transient check of the 7/8 transition, not built.
+   * - 21
+     - Headroom below 50 mV at the extreme codes; Xmac 72 mV into triode at
+       ff_hot, the copier's memory transistor 38 to 81 mV in hold.
+     - medium: the headroom row
+     - Open, three attempts in the design notes.
+     - ``headroom`` at the four corners, pending.
+   * - 22
+     - The mirror's settling tail at 0.26 to 0.34 uA has 70 to 78 ns, so
+       stage 2 is released on a residue still about 75 nA off after code 0.
+     - low: transition accuracy
+     - Open. A release delay that covers the tail, or a larger smallest
+       current.
+     - ``mirror_tau`` (no row); the model bench's transient checks.
+   * - 23
+     - The stage's Iref/2 step is a difference of a 1.5 uA copy and a 1 uA
+       sink, so standing-current mismatch lands in every residue: about
+       14.7 nA sigma, estimated.
+     - medium: dnl and inl
+     - The model is to carry the residue offset per branch.
+     - ``stage_mismatch`` prints the Iref step sigma (0.49 to 0.53 % in the sign-off run); the
+       per-branch residue at the decision point is for the model bench.
+   * - 24
+     - The bias lines reach their DC level 8 to 9 us after the ramp, and the
+       startup bench judges settling against the level at the hit.
+     - medium: power_up
+     - Open. Settling against the DC level and a stated, longer power-up
+       time, or less load on nb.
+     - ``startup``: the code 8 centre reads 9 or 10 at three corners 5 us
+       after the ramp, pending.
+   * - 25
+     - adc_ctrl registers the decode on the edge that lowers strobe, so a
+       decision inside the register's setup window can register a mixture.
+     - low: a rare gross error
+     - Open. Register the code one clock after strobe falls.
+     - The logic bench, not built.

@@ -14,24 +14,24 @@ benign-pixel is a 4-bit current-mode pixel ADC for an energy-resolving photon-co
 
 ## Results
 
-The first cut converts correctly on transistors at typical (1.2 V, 27 C), from schematics with estimated wiring. The table below is spec/table.md of `signoff run signoff/pixel_adc.toml` on 2026-12-22 (8 cores, 1166 s for the spec rows), run on the commit before the one that added it. "Not measured" means that at least one corner gave no value, mostly because the operating point does not converge at ss and 1.08 V. The figures of every row not met, corner by corner, and the parts not built yet are in [signoff/pending](signoff/pending).
+The converter now converts at the four locked corners, with the copier and stage_p simulated from their extracted layouts. The table below is spec/table.md of `signoff run signoff/pixel_adc.toml` from `make check` in the working tree on 2026-12-23 (8 cores, 4101 s for the spec rows), on the state of commit "Sign-off rows for the corners..." less its last two changes: the settle deck then failed on its skipped points in near mode, so the detector clearance row reads "not measured" here, and the pending list was completed from this run. "Met on the schematic" is signoff's wording while the reference bank and bit latches have no layout; the copier and stage_p in these runs are the extracted ones. The figures of every row not met and the parts not built yet are in [signoff/pending](signoff/pending).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | 16 code centres, DC sweep of the held converter, typical | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| 16 code centres, DC sweep of the held converter, every corner | at most 0 |  | codes |  |  |  | not measured |
+| 16 code centres, DC sweep of the held converter, every corner | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
 | 8 hits (codes 0 1 3 7 8 12 14 15), whole converter with logic, typical | at most 0 | 0 | hits | tt | 0 | 0 | met on the schematic |
 | 8 hits (codes 0 1 3 7 8 12 14 15), whole converter with logic, every corner | at most 0 |  | hits |  |  |  | not measured |
 | clock and control transitions on pixel-side lines between hold and strobe | at most 0 |  | edges |  |  |  | not measured |
-| comparator output transitions beyond one per comparator per conversion, 16 code centres | at most 0 |  | edges |  |  |  | not measured |
-| last stage settled before the 800 ns strobe, every code centre | at least 100 |  | ns |  |  |  | not measured |
-| hit to data-valid, worst of 8 hits | at most 1000 |  | ns |  |  |  | not measured |
-| converter power over a conversion, mid-scale input | at most 50 | 32.798 | uW | tt | 32.798 | 32.798 | met on the schematic |
-| input-referred noise: hold kT/C times copier gm, copier and first stage to the first comparator's bandwidth, estimated from .noise | at most 15 |  | nA |  |  |  | not measured |
-| input-referred noise, stretch | at most 8 |  | nA |  |  |  | not measured (stretch) |
-| 16 code centres with a 50 mV, 1 ns supply step mid-conversion | at most 0 |  | codes |  |  |  | not measured |
-| phase margin of the Traff comparator's feedback loop, least over its input currents | at least 45 |  | deg |  |  |  | not measured |
-| supply and reference ramped from zero, then a mid-scale hit converts correctly | at most 0 | 1 | hits | ss_cold | 0 | 1 | missed on the schematic |
+| comparator output transitions beyond one per comparator per conversion, 16 code centres | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
+| last stage settled before the 800 ns strobe, every code centre | at least 100 | 165.06 | ns | ss_cold | 165.06 | 176.5 | met on the schematic |
+| hit to data-valid, worst of 8 hits | at most 1000 | 915.86 | ns | ss_cold | 915.84 | 915.86 | met on the schematic |
+| converter power over a conversion, mid-scale input | at most 50 | 50.89 | uW | tt | 50.89 | 50.89 | missed on the schematic |
+| input-referred noise: hold kT/C times copier gm, copier and first stage to the first comparator's bandwidth, estimated from .noise | at most 15 | 6.8143 | nA | ss_cold | 3.3224 | 6.8143 | met on the schematic |
+| input-referred noise, stretch | at most 8 | 6.8143 | nA | ss_cold | 3.3224 | 6.8143 | met on the schematic (stretch) |
+| 16 code centres with a 50 mV, 1 ns supply step mid-conversion | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
+| phase margin of the Traff comparator's feedback loop, least over its input currents | at least 45 | 55.959 | deg | tt | 55.959 | 56.539 | met on the schematic |
+| supply and reference ramped from zero, then a mid-scale hit converts correctly | at most 0 | 1 | hits | tt | 0 | 1 | missed on the schematic |
 | DNL, 95th percentile of 200 model draws, untrimmed, sigmas from fixed-seed stage mismatch runs | at most 0.5 |  | LSB |  |  |  | not measured |
 | INL, 95th percentile of 200 model draws, untrimmed | at most 0.75 |  | LSB |  |  |  | not measured |
 | DNL, 95th percentile, stretch | at most 0.25 |  | LSB |  |  |  | not measured (stretch) |
@@ -41,18 +41,14 @@ The first cut converts correctly on transistors at typical (1.2 V, 27 C), from s
 | stock OpenROAD flow: routing violations | at most 0 |  | violations |  |  |  | not measured |
 | stock OpenROAD flow: worst setup slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | stock OpenROAD flow: worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| settled comparator output beyond the detector threshold it crossed, 1/16 LSB either side of the 3/4, 7/8 and 11/12 transitions | at least 10 |  | mV |  |  |  | not measured |
+| input bisected until stage 1 decides about 650 ns after hold, each side of 500 nA, reads 8 above and 7 below | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
+| stage decision point referred to the input, sigma over 32 stage copies with their own banks | at most 10 | 8.3869 | nA | ss_cold sample 1 | 6.9067 | 8.3869 | met on the schematic |
+| x2 mirror gain, sigma over 32 stage copies, in percent of the gain | at most 1 | 0.66615 | % | ss_cold sample 2 | 0.60186 | 0.66615 | met on the schematic |
+| half reference, sigma over 32 reference banks, in percent of Iref/2 | at most 0.5 | 0.50671 | % | ss_cold sample 2 | 0.35784 | 0.50671 | missed on the schematic |
+| current-path devices of stage 1, the copier (tracking) and the bank above saturation, codes 0 and 15 | at least 50 | -81.6 | mV | ff_hot | -81.6 | -17.3 | missed on the schematic |
 
-Other figures of the same circuit at typical. The first two come from benches with no locked row, run by hand with ngspice on the final cells on 2026-12-23, and the rest from the tt corner of the sign-off run above:
-
-| Figure | Value | Bench |
-|---|---|---|
-| held-current error, codes 0 and 15, 1.08 and 1.32 V | 0.061 LSB worst | benches/copier_hold.sp |
-| stage 1 mirror time constant at its smallest current | 26.8 ns | benches/mirror_tau.sp |
-| settle margin before the 800 ns strobe | 500 ns | benches/settle.sp, tt corner of the run above |
-| hit to data_valid, worst of eight | 915.6 ns | benches/hits.sp through scripts/hits.py, tt corner of the run above |
-| largest voltage on the input node | 0.52 V | the same hits run |
-| input-referred noise (estimate) | 5.5 nA | benches/noise.sp, tt corner of the run above |
-
+The drawn blocks' own rows (signoff/copier.toml, signoff/stage_p.toml, same run): the copier's held error is 0.069 LSB at ss_cold, 0.103 at tt and 0.140 at ff_hot against the project's 0.1; stage_p's decision time with 1 LSB of overdrive is 152.0, 177.3 and 148.9 ns at tt, ss_cold and ff_hot against 200, with no wrong decision. Both layouts have zero DRC errors and match LVS.
 
 ## Blocks
 
@@ -82,13 +78,13 @@ On a fresh machine, the first command installs what the project uses, builds eve
     bash .ci/run
     make sim
 
-On a clean clone on 2026-12-23 the whole of `.ci/run` took about 25 minutes on 8 cores, of which `make check` took 1138 s, and ended SIGNOFF OPEN with codes_typical, hits_typical and power met.
+The converter's sign-off takes about 70 minutes on 8 cores (4101 s for its spec rows in the run above), over the 30-minute aim: the transistor benches now run at four corners on extracted cells.
 
 `make` builds the cell netlists with xschem and the control logic with Yosys onto the kit's cells, `make sim` runs the eight-hit whole-converter transient at typical and prints the codes, and `make check` runs the unit tests and then `signoff run` on every configuration in signoff/.
 
-The project needs `signoff`, the sign-off command installed on these machines, together with ngspice, xschem, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of a sign-off run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, which is where this first cut stands.
+The project needs `signoff`, the sign-off command installed on these machines, together with ngspice, xschem, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of a sign-off run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
 ## Documents
 
 - [doc/design_review.rst](doc/design_review.rst): the review's failing cases, their fixes and the tests that cover them.
-- [doc/design_notes.rst](doc/design_notes.rst): failures met during design, with cause and fix.
+- [doc/design_notes.rst](doc/design_notes.rst): failures met during design, with cause and fix, and the crossings of the specification's ranges.
