@@ -14,7 +14,7 @@ benign-pixel is a 4-bit current-mode pixel ADC for an energy-resolving photon-co
 
 ## Results
 
-The converter now converts at the four locked corners, with the copier and stage_p simulated from their extracted layouts. The table below is spec/table.md of `signoff run signoff/pixel_adc.toml` from `make check` in the working tree on 2026-12-23 (8 cores, 4101 s for the spec rows), on the working tree of that morning, which differs from this commit only in the settle deck (it then failed on the points it skips in near mode, so the detector clearance row reads "not measured" here), a generated-by note in the schematics (no netlist change), the pending list and the documents. "Met on the schematic" is signoff's wording while the reference bank and bit latches have no layout; the copier and stage_p in these runs are the extracted ones. The figures of every row not met and the parts not built yet are in [signoff/pending](signoff/pending).
+The converter now converts at the four locked corners, with the copier and stage_p simulated from their extracted layouts. The table below is spec/table.md of `signoff run signoff/pixel_adc.toml` from `make check` in the working tree on 2026-12-23 (8 cores, 4101 s for the spec rows). That tree differs from this commit only in the settle deck (it then failed on the points it skips in near mode, so the detector clearance row reads "not measured" here), a generated-by note in the schematics (no netlist change), the pending list and the documents. "Met on the schematic" is signoff's wording while the reference bank and bit latches have no layout; the copier and stage_p in these runs are the extracted ones. The figures of every row not met and the parts not built yet are in [signoff/pending](signoff/pending).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
