@@ -26,13 +26,14 @@ ireference vdd iref 1u
 
 * Detector thresholds: a spare stage with its own bank, its comparator output y
 * ramped across the supply during each run. The ramp's value where yl and yhb
-* cross half the supply is each detector's threshold. On the pixel's bias lines
+* cross half the supply is each detector's threshold. The spare is released, since
+* its detectors are off while it is balanced. On the pixel's bias lines
 * the ramp would couple into nc and pc through the spare's cascodes.
 ireplica vdd replica_iref 1u
 rreplica vdd replica_iref 1g
 xreplica_bank vdd 0 replica_iref replica_half replica_nb replica_nc replica_pb replica_pc refbank
 vreplica_half replica_half 0 {vdd/2}
-xreplica vdd 0 replica_in replica_dump replica_dump replica_p replica_n replica_slow 0 replica_release
+xreplica vdd 0 replica_in replica_dump replica_dump replica_p replica_n replica_slow vdd replica_release
 + replica_nb replica_nc replica_pb replica_pc stage_p
 vramp xreplica.y 0 pwl(0 0 960n {vdd})
 

@@ -235,6 +235,58 @@ Copier held error on the extracted layout
   g from the switched lines is worth about 1 LSB per fF, which the track
   order in layout/copier.tcl keeps small.
 
+Detectors drew crowbar current
+  The power row read 50.9 uW at tt. A stage waiting balanced holds y at the
+  inverter trip, where both ratioed detectors conduct, about 2 uA a stage at
+  tt in the stage-alone run. Each detector's weak side now has a series
+  switch that is off while the stage is balanced (dle on gobar, dhe on go),
+  so a disabled detector reads "no request". The power row is 44.8 uW at tt
+  (``signoff sim ... power --corner tt``, extracted copier and stage_p).
+
+Detector dead band at ff
+  At ff_hot the n-side follower carries the comparator current in
+  subthreshold, so for a stage input of -4 nA y stops only 108 mV above the
+  trip, while the high detector (four PMOS units against one NMOS) sat 159
+  mV above it. The stage never completed and the undecided rule read 1.
+  Three attempts, measured at DC on stage 1 alone with its next stage as the
+  load (y at -4 nA minus the high threshold, and the low side at +4 nA):
+
+  1. Detectors 3:2 in both directions. The thresholds came within 52 to 61
+     mV of the trip at ff_hot and 21 to 25 mV at ss_cold, which leaves too
+     little for the detector's own mismatch, and a 4:3 variant latched n for
+     +2 nA at ff_hot.
+  2. A longer n-side follower: 0.15u/4u gained 14 mV of y and 0.15u/8u 34
+     mV, so the clearance at ff_hot went from -51 to -37 and -17 mV.
+  3. The high detector at 2:1 with the 0.15u/4u follower, the low detector
+     kept at 4:1: clearance 38 mV at ff_hot, 174 mV at tt, 227 mV at ss_hot
+     and 294 mV at ss_cold, with the thresholds 34 to 84 mV above the trip
+     and 73 to 178 mV below it. This is the design now. The loop's phase
+     margin went up to 67 to 74 degrees (comparator_loop, four corners).
+
+  Thresholds this near the trip are at risk from the detector's own
+  mismatch, so stage_mismatch now also measures each copy's thresholds
+  against its own amplifier's trip (x held at half the supply). Over 32
+  copies and two samples the least margin is 66 mV at tt and 28 to 42 mV at
+  ss_cold, with sigmas of 4 to 10 mV, against release kicks of 2 to 3 mV.
+  The project's detector_margin row holds it at 10 mV.
+
+  In the converter the detector_clearance row still fails at every corner
+  (settle with near=1: -466 mV tt, -52 mV ss_cold, -460 mV ss_hot, -371 mV
+  ff_hot). At 3.9375 LSB, ff_hot, stage 2's input rises 5 mV within 10 ns of
+  stage 1's completion and drifts back over 300 ns. Stage 2's y crossed the
+  high threshold on that transient at 345 ns, and the first-wins latch kept
+  n while y settled at 0.37 V on the other side. At 7.9375 and 11.9375 LSB a
+  later stage stops undecided 3 to 75 mV inside a threshold. Every code read
+  within one of its transition. The residue tail is the copier's hold
+  transient carried through stage 1 (design review, round 3, findings 20
+  and 22), and the row stays pending.
+
+Near-transition settle runs gave no value
+  With near=1 the settle deck has six points, but scripts/points.py ran
+  sixteen, and the ten with no analysis ended in "incomplete or empty
+  netlist", which counted as failures. points.py now takes a shorter loop
+  for a parameter value (``--count-when near=1:6``).
+
 Crossings of the ranges
 -----------------------
 

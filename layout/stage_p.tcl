@@ -83,16 +83,16 @@ set devices {
     {Xnbarp4  pmos 0.3  0.13 1 p -        nbar        go          vdd}
     {Xnbarn4  nmos 0.15 0.13 1 n @Xnbarp4 nbarb       go          vss}
 
-    {Xdlp     pmos 0.9  2    1 p -        yl          y           vdd}
+    {Xdlp     pmos 0.9  2    1 p -        yl          y           dls}
+    {Xdle     pmos 0.6  0.13 1 p -        dls         gobar       vdd}
     {Xdln1    nmos 0.15 2    1 n @Xdlp    yl          y           vss}
     {Xdln2    nmos 0.15 2    1 n -        yl          y           vss}
     {Xdln3    nmos 0.15 2    1 n -        yl          y           vss}
     {Xdln4    nmos 0.15 2    1 n -        yl          y           vss}
     {Xdhp1    pmos 0.9  2    1 p -        yhb         y           vdd}
     {Xdhp2    pmos 0.9  2    1 p -        yhb         y           vdd}
-    {Xdhp3    pmos 0.9  2    1 p -        yhb         y           vdd}
-    {Xdhp4    pmos 0.9  2    1 p -        yhb         y           vdd}
-    {Xdhn     nmos 0.15 2    1 n -        yhb         y           vss}
+    {Xdhn     nmos 0.15 2    1 n -        yhb         y           dhs}
+    {Xdhe     nmos 0.6  0.13 1 n -        dhs         go          vss}
     {Xiyp     pmos 0.3  0.13 1 p -        yh          yhb         vdd}
     {Xiyn     nmos 0.15 0.13 1 n @Xiyp    yh          yhb         vss}
 
@@ -102,7 +102,7 @@ set devices {
     {Xap      pmos 0.9  2    1 p -        y           x           vdd}
     {Xan      nmos 0.15 2    1 n @Xap     y           x           vss}
     {Xfp      pmos 0.6  0.5  1 p -        vss         y           x}
-    {Xfn      nmos 0.3  1    1 n @Xfp     vdd         y           x}
+    {Xfn      nmos 0.15 4    1 n @Xfp     vdd         y           x}
     {Xvddtie  tie   0   0    0 p -        vdd         -           -}
     {Xvsstie  tie   0   0    0 n @Xvddtie vss         -           -}
     {Xmbc     pmos 8    0.3  2 p -        x           pc          mb}
@@ -136,7 +136,7 @@ set sink_pitch 1.6
 set tracks {
     {hn c y} {sr p vdd} {si ds rn release_in yh} {res go} {dump gobar} {cbar} {pbar}
     {pb out dn late pbarc nbarc pbara nbara} {tn slowb pbarb nbarb} {slow stm}
-    {release_out} {cm nbar} {n} {yhb} {yl} {} {nb} {sx} {nc} {pc} {mb} {mc} {ma vss}
+    {release_out} {cm nbar} {n} {yhb} {yl} {dls dhs} {} {nb} {sx} {nc} {pc} {mb} {mc} {ma vss}
     {in dl tl x}
 }
 

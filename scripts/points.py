@@ -42,6 +42,30 @@ def deck_text(deck, header, netlist):
     return re.sub(r"(?m)^\.include (\w+\.spice)$", rf".include {deck.parent}/\1", text)
 
 
+def param_value(name, text, header):
+    """A parameter's value as the run will see it: the environment, then the header, then the deck."""
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is not None:
+        return value
+    for source in ([Path(header).read_text()] if header else []) + [text]:
+        found = re.findall(rf"(?m)^\.param {name}=(\S+)\s*$", source)
+        if found:
+            return found[-1]
+    return None
+
+
+def point_count(text, header, count, rules):
+    """The loop's length, or the first NAME=VALUE:N rule that the run's parameters match."""
+    for rule in rules:
+        match = re.fullmatch(r"(\w+)=([^:]+):(\d+)", rule)
+        if not match:
+            raise ValueError(f"unparsed --count-when rule {rule}")
+        value = param_value(match.group(1), text, header)
+        if value is not None and float(value) == float(match.group(2)):
+            return int(match.group(3))
+    return count
+
+
 def failures(log, may_fail):
     """ngspice errors in a log, less the failed measures that the deck expects."""
     found = []
@@ -95,6 +119,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck", type=Path)
     parser.add_argument("--count", type=int, required=True, help="points in the deck's loop")
+    parser.add_argument("--count-when", nargs="*", default=[], help="NAME=VALUE:N, a shorter loop for that parameter")
     parser.add_argument("--join", nargs="*", default=[], help="figure=sum|min|max")
     parser.add_argument("--may-fail", nargs="*", default=[], help="measures that may fail")
     parser.add_argument("--decode", action="store_true", help="decode the joined levels.txt")
@@ -103,14 +128,16 @@ def main():
     rules = dict(item.split("=", 1) for item in arguments.join)
     if any(rule not in RULES for rule in rules.values()):
         raise ValueError(f"unknown rule in {arguments.join}")
-    text = deck_text(arguments.deck.resolve(), os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"))
+    header = os.environ.get("SIGNOFF_HEADER")
+    text = deck_text(arguments.deck.resolve(), header, os.environ.get("SIGNOFF_NETLIST"))
+    count = point_count(text, header, arguments.count, arguments.count_when)
     if ONLY not in text:
         raise ValueError(f"{arguments.deck} has no '{ONLY}' line")
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / arguments.deck.stem)).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     with concurrent.futures.ThreadPoolExecutor(arguments.workers) as pool:
         results = list(pool.map(lambda index: run(index, text, folder, set(arguments.may_fail), rules),
-                                range(arguments.count)))
+                                range(count)))
     for name, value in join([figure for figure, _ in results], rules).items():
         print(f"{name} = {value:g}")
     if arguments.decode:

@@ -39,17 +39,18 @@ def stage_p(P):
     # Traff comparator
     c.mos('an', 'n', 'y', 'x', 'vss', P['wan'], P['la'], label='amplifier, L 2u sets the loop pole at y')
     c.mos('ap', 'p', 'y', 'x', 'vdd', P['wap'], P['la'], label='amplifier, L 2u sets the loop pole at y')
-    c.mos('fn', 'n', 'vdd', 'y', 'x', P['wfn'], P['lfn'], label='follower, sources into x')
+    c.mos('fn', 'n', 'vdd', 'y', 'x', P['wfn'], P['lfn'], label='follower, sources into x; long for more Vgs at a few nA')
     c.mos('fp', 'p', 'vss', 'y', 'x', P['wfp'], P['lfp'], label='follower, sinks from x')
     c.cap('cc', 'x', 'y', P['cc'], P['cc'], label='Miller, 13 fF, splits the x and y poles for 60 deg')
     c.mos('bn', 'n', 'x', 'gobar', 'y', 0.3, 0.13, label='balance switch')
     c.mos('bp', 'p', 'x', 'go', 'y', 0.3, 0.13, label='balance switch')
-    # detectors, ratioed replicas of the amplifier
-    k = int(P['k'])
-    c.units('dln', 'n', 'yl', 'y', 'vss', P['wan'], P['la'], k, label='low-trip detector, 4 NMOS units')
-    c.mos('dlp', 'p', 'yl', 'y', 'vdd', P['wap'], P['la'], label='low-trip detector, PMOS unit')
-    c.mos('dhn', 'n', 'yhb', 'y', 'vss', P['wan'], P['la'], label='high-trip detector, NMOS unit')
-    c.units('dhp', 'p', 'yhb', 'y', 'vdd', P['wap'], P['la'], k, label='high-trip detector, 4 PMOS units')
+    # detectors, ratioed replicas of the amplifier, off while balanced
+    c.units('dln', 'n', 'yl', 'y', 'vss', P['wan'], P['la'], int(P['kl']), label='low-trip detector, 4 NMOS units')
+    c.mos('dlp', 'p', 'yl', 'y', 'dls', P['wap'], P['la'], label='low-trip detector, PMOS unit')
+    c.mos('dle', 'p', 'dls', 'gobar', 'vdd', P['wde'], 0.13, label='enable, no crowbar current while balanced')
+    c.mos('dhn', 'n', 'yhb', 'y', 'dhs', P['wan'], P['la'], label='high-trip detector, NMOS unit')
+    c.mos('dhe', 'n', 'dhs', 'go', 'vss', P['wde'], 0.13, label='enable, no crowbar current while balanced')
+    c.units('dhp', 'p', 'yhb', 'y', 'vdd', P['wap'], P['la'], int(P['kh']), label='high-trip detector, 2 PMOS units: y rises only 110 mV at ff_hot')
     def inv(name, o, i, wn_=0.15, wp_=0.3, l=0.13, label='inverter'):
         c.mos(name+'n', 'n', o, i, 'vss', wn_, l, label=label)
         c.mos(name+'p', 'p', o, i, 'vdd', wp_, l, label=label)
@@ -96,8 +97,8 @@ def stage_p(P):
     return c
 
 DEFAULT = dict(nib=3, wm=2, lm=4, wmc=4, lmc=0.3, wn=1, ln=24, wnc=2, lnc=1,
-               wsw=0.3, wds=1, lds=4, wan=0.15, wap=0.9, la=2, wfn=0.3, lfn=1, wfp=0.6, lfp=0.5,
-               cc=3, k=4, wdl=0.3, ldl=8, wdc=2, ldc=1.2, wtc=2, ltc=2)
+               wsw=0.3, wds=1, lds=4, wan=0.15, wap=0.9, la=2, wfn=0.15, lfn=4, wfp=0.6, lfp=0.5,
+               cc=3, kl=4, kh=2, wde=0.6, wdl=0.3, ldl=8, wdc=2, ldc=1.2, wtc=2, ltc=2)
 
 if __name__ == '__main__':
     print(stage_p(DEFAULT).spice())
