@@ -225,7 +225,51 @@ Bias lines settle in about 5 us
   come within 1 mV of their final level 4.7 to 4.9 us after a 2 us supply
   and reference ramp at ss_cold, because nb drives the gates of about 90
   units of 24 um2. A hit 3 us after the ramp read 9 for 8; the startup bench
-  now hits 5 us after the ramp and prints the settling time.
+  then hit 5 us after the ramp and printed the settling time.
+
+Bias lines judged against the wrong level
+  The code 8 centre still read 9 at tt and ss_hot and 10 at ff_hot 5 us
+  after the ramp. The startup bench compared each line with its own value
+  just before the hit, so it called the lines settled while they were still
+  moving. Against an operating point at full supply, nb was 13 mV low at the
+  hit at tt and the lines reached 1 mV of their DC level 9.7 to 10.8 us
+  after the ramp. nb carries about 18.2 pF of gates (12.8 pF in the copier
+  and stages, 5.4 pF in the bank), and the 1 uA reference diode gives it
+  9.9 uS, a 1.84 us time constant, after 1 uA has first charged it by about
+  0.37 V. The bench now takes the DC levels from an operating point at full
+  supply.
+
+  The fix is a follower loop around the reference strings. The strings sink
+  Iref at their drain rd under the cascode diode, and an NMOS follower (f,
+  gate at iref) drives nb. Its load is the former pb generator, eight
+  strings of two units now diode-connected on nb, and its drain is the pb
+  diode, so the follower's 1 uA is the pb current and the loop adds no
+  supply current (the bank draws 4.61 uA at tt against 4.57 uA). Node iref
+  integrates the error. A 26 um square MIM capacitor in series with a
+  0.3u/30u NMOS in triode (gate at vdd) compensates the loop: 0.62 to 0.77
+  MHz crossover with 51 to 60 degrees at tt, ss_cold and ff_hot (ss_hot not
+  run). Without the series resistor the loop oscillated. An active resistor
+  biased from pb gave positive feedback through pb, and a PMOS resistor with
+  its gate at vss is nearly off at ff_hot. With the new loop nb reaches 1 mV
+  in 0.8 to 1.8 us, and the tail is pb (0.5 to 0.7 us), which nc and half
+  follow. The lines settle 3.2 us (tt), 3.3 us (ff_hot), 3.8 us (ss_cold)
+  and 4.3 us (ss_hot) after the ramp, and the code 8 centre reads 8 at all
+  four (startup runs on the new bank with the previous stage_p).
+
+  The follower's drain-source voltage is pb - nb, 0.125 V at ss_cold, which
+  leaves it 23 mV above saturation. The copier is lower still, and the
+  headroom row stays pending.
+
+Half reference sigma
+  The half sigma read 0.507 % at one ss_cold sample. It comes from two
+  matched pairs in series: the reference strings against the pb generator
+  strings, then the pb diode against the half units. With the pb diode and
+  half units at 8u/32u the NMOS pair alone still left about 0.36 %, and the
+  PMOS load pushed power-up settling to 5 to 6 us at ss_hot. The NMOS
+  strings keep their units, because 1.5u/36u devices moved the Iref step
+  mean by 7 % (912 against 982 nA). The pb diode and half units are now
+  6u/24u: 0.31 to 0.46 % over two samples at tt and ss_cold, met without
+  the 0.4 % we wanted.
 
 Copier held error on the extracted layout
   The held error is 0.103 LSB at tt and 0.140 LSB at ff_hot on the extracted

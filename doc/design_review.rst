@@ -246,15 +246,20 @@ movement during a conversion (4 mV at most) and the dump replicas.
        to -11.7 nA stage 1 never completes and the undecided rule reads 1:
        about 486 to 500 nA reads 8.
      - high: finding 9 is not closed at ff
-     - Open. A smaller detector ratio, a follower with a larger Vgs or
-       thresholds referred to a follower replica.
-     - ``settle`` with near=1 (detector_clearance, pending).
+     - The high detector is 2:1 (was 4:1) and the n-side follower 0.15u/4u
+       (was 0.3u/1u). Stage 1 alone now clears by 38 mV at ff_hot for a
+       -4 nA input. In the converter stage 2 still decides on the residue
+       transient after stage 1 completes (design notes).
+     - ``settle`` with near=1 (detector_clearance, pending);
+       ``stage_mismatch`` prints each copy's threshold margins
+       (detector_margin, 28 mV least at ss_cold).
    * - 19
      - The ratioed detectors draw crowbar current while a stage waits:
        5.1 uA a stage at tt, 56 uW while tracking.
      - medium: the power row
-     - Open. Enable the detectors from go.
-     - ``power``: 50.9 uW at tt in the sign-off run, pending.
+     - Each detector's weak side has a switch that is off while the stage
+       is balanced.
+     - ``power``: 44.8 uW at tt.
    * - 20
      - Stage 1 is released before the hold transient has settled: the
        comparator current at release at code 7 is +5, -32 and +36 nA against
@@ -289,10 +294,10 @@ movement during a conversion (4 mV at most) and the dump replicas.
      - The bias lines reach their DC level 8 to 9 us after the ramp, and the
        startup bench judges settling against the level at the hit.
      - medium: power_up
-     - Open. Settling against the DC level and a stated, longer power-up
-       time, or less load on nb.
-     - ``startup``: the code 8 centre reads 9 or 10 at three corners 5 us
-       after the ramp, pending.
+     - The bench judges the lines against an operating point at full
+       supply, and a follower loop now drives nb, so the lines settle 3.2
+       to 4.3 us after the ramp.
+     - ``startup``: the code 8 centre 5 us after the ramp, four corners.
    * - 25
      - adc_ctrl registers the decode on the edge that lowers strobe, so a
        decision inside the register's setup window can register a mixture.
