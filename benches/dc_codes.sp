@@ -28,14 +28,16 @@ ireference vdd iref 1u
 save v(col_p1) v(col_p2) v(col_p3) v(col_p4) v(col_n1) v(col_n2) v(col_n3) v(col_n4) v(col_s1) v(col_s2) v(col_s3)
 shell rm -f levels.txt
 
+if extremes > 0.5
+  set codes = ( 0 7 8 15 )
+else
+  set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
+end
+
 let index = -1
-foreach expected 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+foreach expected $codes
   let index = index + 1
   if (only > -0.5) * (abs(index - only) > 0.5)
-    continue
-  end
-  let inner = ($expected gt 0) * ($expected lt 15) * ($expected ne 7) * ($expected ne 8)
-  if extremes * inner > 0.5
     continue
   end
   let point = $expected + 0.5

@@ -12,7 +12,9 @@
 .include harness.spice
 
 .param vdd=1.2
-.option method=gear reltol=1e-4 noopiter rshunt=1e12
+* At ff_hot and reltol=1e-4 the pair (0, 1) stopped at 1.66 us with the step collapsed on iin,
+* a node that is only decaying slowly there. The tighter reltol runs through with the same waveforms.
+.option method=gear reltol=5e-5 noopiter rshunt=1e12
 .csparam supply={vdd}
 .csparam first_code={first}
 .csparam second_code={second}

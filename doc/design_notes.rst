@@ -272,12 +272,54 @@ Half reference sigma
   the 0.4 % we wanted.
 
 Copier held error on the extracted layout
-  The held error is 0.103 LSB at tt and 0.140 LSB at ff_hot on the extracted
-  copier, against the project's own 0.1 (0.061 and 0.099 on the schematic).
-  Most of the code 0 figure is settling of stage 1's input, still moving 150
-  ns after hold, and falls to 0.042 LSB by 650 ns. Charge coupled into node
-  g from the switched lines is worth about 1 LSB per fF, which the track
-  order in layout/copier.tcl keeps small.
+  The held error was 0.103 LSB at tt and 0.140 LSB at ff_hot on the
+  extracted copier, against the project's own 0.1 (0.061 and 0.099 on the
+  schematic), every time at code 0. At hold the output cascode's drain
+  (outcas), which sits at the memory node's level while tracking (0.30 V at
+  ff_hot), is switched onto stage 1's input (0.75 V), and stage 1's input
+  then moves on to its code 0 level (0.96 V at ff_hot) with its own time
+  constant of about 70 ns at 0.28 uA. The copier's own capacitance on outcas
+  (about 25 fF, most of it the 12 um floor cascode) turns that movement into
+  current: at tt the error current 150 ns after hold divided by the slope of
+  outcas was 23 fF. The rest (0.036 LSB at tt, 0.049 at ff_hot at 690 ns)
+  is static: the memory node moves from 0.30 to 0.47 V at hold, its drain
+  follows by 6 mV through a cascode near triode, and the memory current
+  rises by 2 to 3 nA.
+
+  The floor cascode is now 1.5u/0.3u (was 12u) and the output cascode
+  2u/0.5u (was 4u), which takes capacitance off outcas and puts the memory
+  node 25 mV lower in hold. At ff_hot and code 15 the narrower output
+  cascode still carries the floor current while tracking (outcas at 0.58 V,
+  the floor within 0.1 nA of its hold value). The held error on the drawn
+  copier is 0.074, 0.049 and 0.086 LSB at code 0 and -0.009, -0.042 and
+  -0.057 LSB at code 15 (tt, ss_cold, ff_hot). Tried and dropped, each on
+  the extracted netlist edited by hand:
+
+  * The half reference into stage 1's input while tracking, so that stage 1
+    waits at its code 0 level: 0.052, 0.093 and 0.047 LSB, but at ff_hot
+    the hits read code 8 as 7, because stage 1 then approaches every code
+    from below and code 8 was still on the wrong side at release.
+  * A lower output cascode bias (outfoot 8u or 4u long, was 12u), and an
+    8u long memory transistor. At ff and code 15 the output cascode could
+    no longer carry the floor while tracking (-0.13 to -6.5 LSB).
+  * casfoot 1u or 4u wide, moving the memory drain by about 30 mV either
+    way: ss_cold got worse with the higher drain, ff_hot with the lower.
+  * 100 fF on outbias and casbias: 0.010 LSB better at ff_hot.
+
+  Most of what is left is still stage 1's input settling after hold.
+
+Hits at ff_hot stopped on node iin
+  The pair (0, 1) stopped at 1.660 us with "Timestep too small ... trouble
+  with node iin". A hand run of the pair's deck at reltol=1e-4 stopped at
+  1660.23 ns with a 3e-22 s step, and the same deck with a 0.2 ns maximum
+  step or with reltol=5e-5 ran through. Up to 1.66 us the three agree within
+  1.2 mV on iin and 0.5 mV on in1 and in2, and after it the two that go on
+  agree within 1 uV. At that time the copier is 315 ns into the second hold
+  and iin sits on the replica diode at 0.211 V, falling by 9 uV/ns, and the
+  stop comes one step after a clock edge of the control. In hold the input
+  reaches vss through the input switch and the replica diode, so no node is
+  left without a path. The hits deck now runs at reltol=5e-5, and each pair
+  takes about 21 minutes on one core at ff_hot.
 
 Detectors drew crowbar current
   The power row read 50.9 uW at tt. A stage waiting balanced holds y at the
@@ -336,59 +378,54 @@ Crossings of the ranges
 
 The specification's ranges cross at corners the locked table does not name.
 signoff/crossings/pixel_adc_crossings.toml runs the shortest bench of each
-block there (dc_codes at the centres of codes 0, 7, 8 and 15, comparator_loop,
-copier_hold); it was started and stopped to leave the cores to the sign-off
-run, so it has no results yet, and corner_crossings stays in signoff/pending.
-The figures we have come from the round 3 review's own runs of stage 1 alone
-on the schematic (ideal input, next stage as load):
+block there: dc_codes at the centres of codes 0, 7, 8 and 15 (the whole
+converter), comparator_loop (stage 1 with its next stage as the load) and
+copier_hold. The figures below come from ``signoff run
+signoff/crossings/pixel_adc_crossings.toml --only spec`` and, for dc_codes,
+``signoff sim signoff/crossings/pixel_adc_crossings.toml dc_codes``, both on
+2026-12-23 on the design of this commit, outside CI. The copier and stage_p
+are their extracted layouts, and the bank and bit latches their schematics.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Release delay (ns)
-     - Slow timer (ns)
-     - Decision at code 8 / 7 (ns)
-     - Decision at +1/16 / -1/16 LSB (ns)
+   * - Crossing
+     - Codes 0, 7, 8, 15 (errors)
+     - Loop phase margin, least (deg)
+     - Held error (LSB)
    * - tt, 1.2 V, 27 C
-     - 90
-     - 148
-     - 52 / 49
-     - 245 / 279
-   * - ss, 1.08 V, 0 C
-     - 103
-     - 164
-     - 43 / 40
-     - 205 / 177
-   * - ss, 1.08 V, 70 C
-     - 89
-     - 143
-     - 53 / 51
-     - 247 / 220
-   * - ff, 1.32 V, 70 C
-     - 84
-     - 141
-     - 62 / 61
-     - 298 / never
-   * - ff, 1.08 V, 70 C
-     - 67
-     - 112
-     - 56 / 54
-     - 250 / never
-   * - sf, 1.08 V, 0 C
-     - 85
-     - 139
-     - 43 / 42
-     - 207 / 202
-   * - fs, 1.08 V, 70 C
-     - 76
-     - 124
-     - 55 / 53
-     - 248 / 321
+     - 0
+     - 70.0
+     - 0.074
+   * - ff, 1.08 V, 70 C, bcs
+     - 0
+     - -151.4 at zero input, 104 at +-1 nA
+     - 0.098
+   * - ss, 1.08 V, 0 C, bcs
+     - 0
+     - 71.1
+     - 0.054
+   * - ff, 1.32 V, 70 C, wcs
+     - 0
+     - 69.7
+     - 0.090
+   * - sf, 1.08 V, 27 C
+     - 0
+     - 79.0
+     - 0.076
+   * - fs, 1.08 V, 27 C
+     - 0
+     - 61.4
+     - 0.070
 
-"Never" is round 3's finding 18: at ff the comparator's y stops between the
-detector thresholds for small inputs on the n side. ss with bcs passives and
-ff with wcs passives have not been run.
+At ff, 1.08 V, 70 C the loop at exactly zero input has a low-frequency gain
+of 10.6 and 0 degrees, and its phase unwraps to -331 degrees at the 6.25 MHz
+crossing, which the bench reads as -151 degrees of margin. At 1 nA either
+side the same stage has 104 and 105 degrees, and every other current of the
+sweep has 65 degrees or more. Whether the zero-input case is a real right-half
+plane pair or a phase-unwrapping artefact near a notch has not been traced,
+so it stays open in signoff/pending. The held error at that crossing is
+0.098 LSB against the project's 0.1.
 
 Benches and simulation
 ----------------------

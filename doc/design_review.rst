@@ -266,8 +266,9 @@ movement during a conversion (4 mV at most) and the dump replicas.
        a settled -65, -66 and -53 nA (tt, ss_cold, ff_hot), so the 7/8
        transition moves 1 to 7 nA, which a DC sweep can't see.
      - medium: dnl and model_agreement
-     - Open. Hold the copier's output node near stage 1's input while
-       tracking, or a longer stage 1 release delay.
+     - Open. The copier's output node now carries less capacitance (floor
+       cascode 1.5 um, output cascode 2 um), which took the held error to
+       0.087 LSB at ff_hot; stage 1's input still settles after release.
      - The model bench's transient check of the 7/8 transition, not built.
    * - 21
      - Headroom below 50 mV at the extreme codes; Xmac 72 mV into triode at

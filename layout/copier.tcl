@@ -13,7 +13,7 @@ set devices {
     {Xcas        nmos 8    2    4 n -         sum        casbias    memdrain}
     {Xinswitch   nmos 0.5  0.5  1 n -         in         hold_late  replica}
     {Xtrack      nmos 0.5  0.5  1 n -         in         track_late sum}
-    {Xoutcas     nmos 4    0.5  2 n -         outcas     outbias    sum}
+    {Xoutcas     nmos 2    0.5  2 n -         outcas     outbias    sum}
     {Xhtn        nmos 0.3  0.13 1 n -         half       track_late replica}
     {Xhon        nmos 0.3  0.13 1 n -         half       hold_late  sum}
     {Xoutn       nmos 0.5  0.13 1 n -         outcas     hold_late  out}
@@ -35,7 +35,7 @@ set devices {
     {Xi3p        pmos 0.3  0.13 1 p @Xi3n     track_late hold_late  vdd}
     {Xi2p        pmos 0.3  0.5  1 p @Xi2n     hold_late  sample     vdd}
     {Xi1p        pmos 0.6  0.13 1 p @Xi1n     sample     hold       vdd}
-    {Xfloorcas   pmos 12   0.3  3 p -         outcas     pc         floorsrc}
+    {Xfloorcas   pmos 1.5  0.3  3 p -         outcas     pc         floorsrc}
     {Xcasunitcas pmos 4    0.3  1 p -         casbias    pc         cassrc}
 }
 

@@ -16,9 +16,11 @@ def copier(P):
     # floor current
     wp, lp = P['wp'], P['lp']
     c.units('floor', 'p', 'floorsrc', 'pb', 'vdd', wp, lp, int(P['nfloor']), label='floor current unit')
-    c.mos('floorcas', 'p', 'outcas', 'pc', 'floorsrc', int(P['nfloor'])*P['wpc'], P['lpc'], int(P['nfloor']), label='cascode')
+    c.mos('floorcas', 'p', 'outcas', 'pc', 'floorsrc', int(P['nfloor'])*P['wfc'], P['lpc'], int(P['nfloor']),
+          label='cascode, narrow: its drain loads the output, which stage 1 still moves 150 ns after hold')
     # output cascode and output switch
-    c.mos('outcas', 'n', 'outcas', 'outbias', 'sum', P['woc'], P['loc'], 2, label='output cascode')
+    c.mos('outcas', 'n', 'outcas', 'outbias', 'sum', P['woc'], P['loc'], 2,
+          label='output cascode, narrow: less output capacitance and a lower memory node in hold')
     c.mos('outn', 'n', 'outcas', 'hold_late', 'out', 0.5, 0.13, label='output switch')
     c.mos('outp', 'p', 'outcas', 'track_late', 'out', 0.5, 0.13, label='output switch')
     # input steering
@@ -41,6 +43,6 @@ def copier(P):
     c.mos('outfoot', 'n', 'outfoot', 'outfoot', 'vss', 0.3, 12, label='sets the cascode drain')
     return c
 
-DEFAULT = dict(wmem=1, lmem=4, wcas=8, lcas=2, chold=12, wp=2, lp=8, wpc=4, lpc=0.3, nfloor=3, woc=4, loc=0.5, wcr=1, lcr=2, wcf=2, lcf=2)
+DEFAULT = dict(wmem=1, lmem=4, wcas=8, lcas=2, chold=12, wp=2, lp=8, wpc=4, lpc=0.3, nfloor=3, wfc=0.5, woc=2, loc=0.5, wcr=1, lcr=2, wcf=2, lcf=2)
 if __name__ == '__main__':
     print(copier(DEFAULT).spice())
