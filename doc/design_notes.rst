@@ -171,6 +171,9 @@ Late decisions read as 12 for 8
   hold (reading 8): nearer the threshold stage 1's y first swings to the n
   side and the first-wins latch keeps n, so the decision time on that side
   is bounded by the latch.
+  The ss_cold run of the present design (``signoff sim ... late_decision
+  --corner ss_cold``, beside a CI run on the same cores) stopped at signoff's
+  30-minute limit, so ss_cold has no late-decision figure yet.
 
 Half reference sigma 0.8 %
   The half reference for stage 1 is a PMOS copy of pb, which comes from an

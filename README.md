@@ -14,24 +14,24 @@ benign-pixel is a 4-bit current-mode pixel ADC for an energy-resolving photon-co
 
 ## Results
 
-The converter now converts at the four locked corners, with the copier and stage_p simulated from their extracted layouts. The table below is spec/table.md of `signoff run signoff/pixel_adc.toml` from `make check` in the working tree on 2026-12-23 (8 cores, 4101 s for the spec rows). That tree differs from this commit only in the settle deck (it then failed on the points it skips in near mode, so the detector clearance row reads "not measured" here), a generated-by note in the schematics (no netlist change), the pending list and the documents. "Met on the schematic" is signoff's wording while the reference bank and bit latches have no layout; the copier and stage_p in these runs are the extracted ones. The figures of every row not met and the parts not built yet are in [signoff/pending](signoff/pending).
+The converter converts at the four locked corners, with the copier and stage_p simulated from their extracted layouts. The table below is spec/table.md of `signoff run signoff/pixel_adc.toml` from `.ci/run` (`make check`) on a clean clone of commit dacf123 with an empty HOME, on 2026-12-23 (8 cores, 90.5 minutes for `.ci/run`). CI ended SIGNOFF FAIL for pixel_adc, because supply_step, met before this round of changes, failed; it now stands in the pending list. That commit differs from this one only in the pending list, a row's reason text and the documents. "Met on the schematic" is signoff's wording while the reference bank and bit latches have no layout; the copier and stage_p in these runs are the extracted ones. The figures of every row not met and the parts not built yet are in [signoff/pending](signoff/pending).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | 16 code centres, DC sweep of the held converter, typical | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
 | 16 code centres, DC sweep of the held converter, every corner | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
 | 8 hits (codes 0 1 3 7 8 12 14 15), whole converter with logic, typical | at most 0 | 0 | hits | tt | 0 | 0 | met on the schematic |
-| 8 hits (codes 0 1 3 7 8 12 14 15), whole converter with logic, every corner | at most 0 |  | hits |  |  |  | not measured |
-| clock and control transitions on pixel-side lines between hold and strobe | at most 0 |  | edges |  |  |  | not measured |
+| 8 hits (codes 0 1 3 7 8 12 14 15), whole converter with logic, every corner | at most 0 | 0 | hits | tt | 0 | 0 | met on the schematic |
+| clock and control transitions on pixel-side lines between hold and strobe | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
 | comparator output transitions beyond one per comparator per conversion, 16 code centres | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
-| last stage settled before the 800 ns strobe, every code centre | at least 100 | 165.06 | ns | ss_cold | 165.06 | 176.5 | met on the schematic |
+| last stage settled before the 800 ns strobe, every code centre | at least 100 | 152.71 | ns | ss_cold | 152.71 | 213.38 | met on the schematic |
 | hit to data-valid, worst of 8 hits | at most 1000 | 915.86 | ns | ss_cold | 915.84 | 915.86 | met on the schematic |
-| converter power over a conversion, mid-scale input | at most 50 | 50.89 | uW | tt | 50.89 | 50.89 | missed on the schematic |
-| input-referred noise: hold kT/C times copier gm, copier and first stage to the first comparator's bandwidth, estimated from .noise | at most 15 | 6.8143 | nA | ss_cold | 3.3224 | 6.8143 | met on the schematic |
-| input-referred noise, stretch | at most 8 | 6.8143 | nA | ss_cold | 3.3224 | 6.8143 | met on the schematic (stretch) |
-| 16 code centres with a 50 mV, 1 ns supply step mid-conversion | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| phase margin of the Traff comparator's feedback loop, least over its input currents | at least 45 | 55.959 | deg | tt | 55.959 | 56.539 | met on the schematic |
-| supply and reference ramped from zero, then a mid-scale hit converts correctly | at most 0 | 1 | hits | tt | 0 | 1 | missed on the schematic |
+| converter power over a conversion, mid-scale input | at most 50 | 44.939 | uW | tt | 44.939 | 44.939 | met on the schematic |
+| input-referred noise: hold kT/C times copier gm, copier and first stage to the first comparator's bandwidth, estimated from .noise | at most 15 | 4.5939 | nA | ss_cold | 3.7496 | 4.5939 | met on the schematic |
+| input-referred noise, stretch | at most 8 | 4.5939 | nA | ss_cold | 3.7496 | 4.5939 | met on the schematic (stretch) |
+| 16 code centres with a 50 mV, 1 ns supply step mid-conversion | at most 0 | 6 | codes | ss_cold | 5 | 6 | missed on the schematic |
+| phase margin of the Traff comparator's feedback loop, least over its input currents | at least 45 | 67.257 | deg | ff_hot | 67.257 | 74.158 | met on the schematic |
+| supply and reference ramped from zero, then a mid-scale hit converts correctly | at most 0 | 0 | hits | tt | 0 | 0 | met on the schematic |
 | DNL, 95th percentile of 200 model draws, untrimmed, sigmas from fixed-seed stage mismatch runs | at most 0.5 |  | LSB |  |  |  | not measured |
 | INL, 95th percentile of 200 model draws, untrimmed | at most 0.75 |  | LSB |  |  |  | not measured |
 | DNL, 95th percentile, stretch | at most 0.25 |  | LSB |  |  |  | not measured (stretch) |
@@ -41,12 +41,13 @@ The converter now converts at the four locked corners, with the copier and stage
 | stock OpenROAD flow: routing violations | at most 0 |  | violations |  |  |  | not measured |
 | stock OpenROAD flow: worst setup slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | stock OpenROAD flow: worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| settled comparator output beyond the detector threshold it crossed, 1/16 LSB either side of the 3/4, 7/8 and 11/12 transitions | at least 10 |  | mV |  |  |  | not measured |
+| settled comparator output beyond the detector threshold it crossed, 1/16 LSB either side of the 3/4, 7/8 and 11/12 transitions | at least 10 | -87.358 | mV | ss_hot near=1 | -87.358 | 118.69 | missed on the schematic |
 | input bisected until stage 1 decides about 650 ns after hold, each side of 500 nA, reads 8 above and 7 below | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| stage decision point referred to the input, sigma over 32 stage copies with their own banks | at most 10 | 8.3869 | nA | ss_cold sample 1 | 6.9067 | 8.3869 | met on the schematic |
-| x2 mirror gain, sigma over 32 stage copies, in percent of the gain | at most 1 | 0.66615 | % | ss_cold sample 2 | 0.60186 | 0.66615 | met on the schematic |
-| half reference, sigma over 32 reference banks, in percent of Iref/2 | at most 0.5 | 0.50671 | % | ss_cold sample 2 | 0.35784 | 0.50671 | missed on the schematic |
-| current-path devices of stage 1, the copier (tracking) and the bank above saturation, codes 0 and 15 | at least 50 | -81.6 | mV | ff_hot | -81.6 | -17.3 | missed on the schematic |
+| stage decision point referred to the input, sigma over 32 stage copies with their own banks | at most 10 | 9.0427 | nA | ss_cold sample 1 | 5.1843 | 9.0427 | met on the schematic |
+| x2 mirror gain, sigma over 32 stage copies, in percent of the gain | at most 1 | 0.51803 | % | ss_cold sample 2 | 0.48122 | 0.51803 | met on the schematic |
+| half reference, sigma over 32 reference banks, in percent of Iref/2 | at most 0.5 | 0.41668 | % | ss_cold sample 1 | 0.38803 | 0.41668 | met on the schematic |
+| least distance of a detector threshold from its own amplifier's trip, 32 stage copies, mV | at least 10 | 24.984 | mV | ss_cold sample 2 | 24.984 | 65.793 | met on the schematic |
+| current-path devices of stage 1, the copier (tracking) and the bank above saturation, codes 0 and 15 | at least 50 | -79.8 | mV | ff_hot | -79.8 | -17.2 | missed on the schematic |
 
 The drawn blocks' own rows (signoff/copier.toml, signoff/stage_p.toml, same run): the copier's held error is 0.069 LSB at ss_cold, 0.103 at tt and 0.140 at ff_hot against the project's 0.1; stage_p's decision time with 1 LSB of overdrive is 152.0, 177.3 and 148.9 ns at tt, ss_cold and ff_hot against 200, with no wrong decision. Both layouts have zero DRC errors and match LVS.
 
