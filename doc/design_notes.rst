@@ -359,9 +359,11 @@ Detector dead band at ff
   ss_cold, with sigmas of 4 to 10 mV, against release kicks of 2 to 3 mV.
   The project's detector_margin row holds it at 10 mV.
 
-  In the converter the detector_clearance row still fails at every corner
-  (settle with near=1: -466 mV tt, -52 mV ss_cold, -460 mV ss_hot, -371 mV
-  ff_hot). At 3.9375 LSB, ff_hot, stage 2's input rises 5 mV within 10 ns of
+  In the converter the detector_clearance row still failed at every corner
+  before the copier change below (settle with near=1, ``signoff sim``: -466
+  mV tt, -52 mV ss_cold, -460 mV ss_hot, -371 mV ff_hot). In the CI run of
+  commit dacf123, with the copier change, it reads 118.7 mV tt and 84.2 mV
+  ss_cold (met) and -87.4 mV ss_hot and -20.5 mV ff_hot. At 3.9375 LSB, ff_hot, stage 2's input rises 5 mV within 10 ns of
   stage 1's completion and drifts back over 300 ns. Stage 2's y crossed the
   high threshold on that transient at 345 ns, and the first-wins latch kept
   n while y settled at 0.37 V on the other side. At 7.9375 and 11.9375 LSB a
@@ -375,6 +377,14 @@ Near-transition settle runs gave no value
   sixteen, and the ten with no analysis ended in "incomplete or empty
   netlist", which counted as failures. points.py now takes a shorter loop
   for a parameter value (``--count-when near=1:6``).
+
+Supply step after the bank and stage changes
+  In the CI run of commit dacf123 the supply_step row, met before this round
+  of changes, read 5 to 6 of the 16 code centres wrong at tt, ss_cold and
+  ss_hot with the 50 mV, 1 ns step. The cause is not traced yet. The new
+  follower loop on nb is the first suspect, since its 0.6 to 0.8 MHz loop
+  lets a supply step through to every unit sink, and the row stands in the
+  pending list until it is found and fixed.
 
 Crossings of the ranges
 -----------------------
