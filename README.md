@@ -49,7 +49,7 @@ The converter converts at the four locked corners, with the copier and stage_p s
 | least distance of a detector threshold from its own amplifier's trip, 32 stage copies, mV | at least 10 | 24.984 | mV | ss_cold sample 2 | 24.984 | 65.793 | met on the schematic |
 | current-path devices of stage 1, the copier (tracking) and the bank above saturation, codes 0 and 15 | at least 50 | -79.8 | mV | ff_hot | -79.8 | -17.2 | missed on the schematic |
 
-The drawn blocks' own rows (signoff/copier.toml, signoff/stage_p.toml, same run): the copier's held error is 0.069 LSB at ss_cold, 0.103 at tt and 0.140 at ff_hot against the project's 0.1; stage_p's decision time with 1 LSB of overdrive is 152.0, 177.3 and 148.9 ns at tt, ss_cold and ff_hot against 200, with no wrong decision. Both layouts have zero DRC errors and match LVS.
+The drawn blocks' own rows (signoff/copier.toml, signoff/stage_p.toml, same CI run): the copier's held error is 0.053 to 0.087 LSB over tt, ss_cold and ff_hot (worst at ff_hot) against the project's 0.1, and stage_p's decision time with 1 LSB of overdrive is 150.7 to 176.4 ns (worst at ss_cold) against 200, with no wrong decision. Both layouts have zero DRC errors and match LVS.
 
 ## Blocks
 
@@ -79,7 +79,7 @@ On a fresh machine, the first command installs what the project uses, builds eve
     bash .ci/run
     make sim
 
-The converter's sign-off takes about 70 minutes on 8 cores (4101 s for its spec rows in the run above), over the 30-minute aim: the transistor benches now run at four corners on extracted cells.
+`.ci/run` takes about 90 minutes on 8 cores (5307 s for the converter's spec rows in the run above), over the 30-minute aim: the transistor benches run at four corners on extracted cells, and the eight-hit bench is the longest.
 
 `make` builds the cell netlists with xschem and the control logic with Yosys onto the kit's cells, `make sim` runs the eight-hit whole-converter transient at typical and prints the codes, and `make check` runs the unit tests and then `signoff run` on every configuration in signoff/.
 
