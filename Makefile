@@ -10,6 +10,8 @@ all: cells logic
 include mk/cells.mk
 include mk/logic.mk
 include mk/layout.mk
+include mk/logicbench.mk
+include mk/flow.mk
 
 # ngspice start-up file for runs by hand, with the kit's compiled models
 build/spiceinit/.spiceinit:

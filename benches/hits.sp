@@ -24,7 +24,7 @@
 * clocks after the first conversion's busy falls, so the copier has had just
 * those three clocks to re-acquire the new input.
 .param first=0 second=1
-.param h1=213n h2=1345n step=930n lsb=62.5n
+.param h1=213n h2=1385n step=970n lsb=62.5n
 
 vsupply vdd 0 {vdd}
 vlogic vlogic 0 {vdd}

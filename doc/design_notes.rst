@@ -249,7 +249,7 @@ Bias lines judged against the wrong level
   diode, so the follower's 1 uA is the pb current and the loop adds no
   supply current (the bank draws 4.61 uA at tt against 4.57 uA). Node iref
   integrates the error. A 26 um square MIM capacitor in series with a
-  0.3u/30u NMOS in triode (gate at vdd) compensates the loop: 0.62 to 0.77
+  0.3u/30u NMOS in triode (gate at vdd, later moved to iref, see below) compensates the loop: 0.62 to 0.77
   MHz crossover with 51 to 60 degrees at tt, ss_cold and ff_hot (ss_hot not
   run). Without the series resistor the loop oscillated. An active resistor
   biased from pb gave positive feedback through pb, and a PMOS resistor with
@@ -381,10 +381,23 @@ Near-transition settle runs gave no value
 Supply step after the bank and stage changes
   In the CI run of commit dacf123 the supply_step row, met before this round
   of changes, read 5 to 6 of the 16 code centres wrong at tt, ss_cold and
-  ss_hot with the 50 mV, 1 ns step. The cause is not traced yet. The new
-  follower loop on nb is the first suspect, since its 0.6 to 0.8 MHz loop
-  lets a supply step through to every unit sink, and the row stands in the
-  pending list until it is found and fixed.
+  ss_hot with the 50 mV, 1 ns step. At tt the even codes 2, 6, 10, 12 and 14
+  read one low. With the previous bank and the same stage the code 2 centre
+  read right, so the bank was the cause. The loop resistor zr had its gate on
+  vdd, and its gate charge put each supply step onto iref: 26 mV on a 50 mV
+  rise, decaying over about 200 ns. The follower then moved nb and every
+  unit sink with it, stage 2's residue reached stage 3 some 150 nA off, and
+  stage 3 decided the wrong way. The gate of zr now sits on iref itself. With
+  no current through zr its gate adds no loop path, and since iref is a gate
+  voltage of the reference diode plus the strings' drop, zr's overdrive
+  tracks the corner. At 0.3u/20u the loop keeps its crossover: the new
+  refbank_loop bench (loop broken at the follower's gate, the held converter
+  as its load) reads 47.5 deg at ff_hot, 55.2 at tt, 58.0 at ss_hot and
+  59.7 at ss_cold, with crossovers of 0.76 to 0.87 MHz (``signoff sim
+  signoff/pixel_adc.toml refbank_loop --corner ...``). A gate on iref at
+  0.3u/30u gave only 30.5 deg at ff_hot in a hand run, and 0.3u/10u 49.6 to
+  57.1 deg. supply_step reads 0 wrong codes at tt after the change
+  (``signoff sim signoff/pixel_adc.toml supply_step --corner tt``).
 
 Crossings of the ranges
 -----------------------
@@ -433,12 +446,18 @@ are their extracted layouts, and the bank and bit latches their schematics.
 
 At ff, 1.08 V, 70 C the loop at exactly zero input has a low-frequency gain
 of 10.6 and 0 degrees, and its phase unwraps to -331 degrees at the 6.25 MHz
-crossing, which the bench reads as -151 degrees of margin. At 1 nA either
-side the same stage has 104 and 105 degrees, and every other current of the
-sweep has 65 degrees or more. Whether the zero-input case is a real right-half
-plane pair or a phase-unwrapping artefact near a notch has not been traced,
-so it stays open in signoff/pending. The held error at that crossing is
-0.098 LSB against the project's 0.1.
+crossing, which the bench reads as -151 degrees of margin. The phase is
+already -250 degrees at 1 MHz, where the gain is still 5.2, while at 1 nA it
+is -49 degrees there. At 1 nA either side the same stage has 104 and 105
+degrees, and every other current of the sweep has 65 degrees or more. A
+transient of the same deck at zero input, with a 5 nA, 20 ns kick into x,
+moves y by 24 mV and lets it drift back over about 1.5 us with no ringing
+(hand run of comparator_loop's staged deck at that corner). So the stage
+does not oscillate there, and we read the AC figure as the slow poles of the
+followers' dead zone at an operating point that sits exactly on the trip.
+The bench would still miss its row at that one input, so the case stays
+listed in signoff/pending. The held error at that crossing is 0.098 LSB
+against the project's 0.1.
 
 Benches and simulation
 ----------------------

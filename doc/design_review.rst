@@ -303,5 +303,9 @@ movement during a conversion (4 mV at most) and the dump replicas.
      - adc_ctrl registers the decode on the edge that lowers strobe, so a
        decision inside the register's setup window can register a mixture.
      - low: a rare gross error
-     - Open. Register the code one clock after strobe falls.
-     - The logic bench, not built.
+     - The code is registered one clock after strobe falls, when the
+       latches have been closed for a whole clock and their outputs have
+       settled on the column lines. data_valid comes 40 ns later than
+       before, about 956 ns after the hit.
+     - ``logic``: data and data_valid one clock after strobe falls
+       (logic_bench); ``hits``: valid_ns.

@@ -1,8 +1,9 @@
 // Conversion control and output decode for the pixel ADC, placed in the column periphery.
 // A rising hit sets hold and busy at once through a flop clocked by hit itself, and the
 // column clock then counts 20 edges after the synchronised hold before it strobes the bit
-// latches. On the next edge the decoded code is registered with data_valid, hold is cleared
-// so the copier tracks again, and busy stays up for three more clocks while it re-acquires.
+// latches for one clock. One clock after strobe falls, once the latch outputs have come back
+// up their column lines, the decoded code is registered with data_valid, hold is cleared so
+// the copier tracks again, and busy stays up for three more clocks while it re-acquires.
 // A stage whose own decision came late raises its slow flag; the decode then keeps that
 // stage's bit and fills every later bit with its complement.
 
@@ -24,6 +25,7 @@ module adc_ctrl (
     localparam int ClearCycles = 3;
 
     logic       clearing;
+    logic       closing;
     logic [1:0] clear_count;
     logic [4:0] count;
     logic       hold_meta;
@@ -82,6 +84,7 @@ module adc_ctrl (
             strobe      <= 1'b0;
             data        <= '0;
             data_valid  <= 1'b0;
+            closing     <= 1'b0;
             clearing    <= 1'b0;
             clear_count <= '0;
         end else begin
@@ -93,6 +96,9 @@ module adc_ctrl (
                 if (clear_count == 2'(ClearCycles - 1))
                     clearing <= 1'b0;
             end else if (strobe) begin
+                closing     <= 1'b1;
+            end else if (closing) begin
+                closing     <= 1'b0;
                 data        <= decoded;
                 data_valid  <= 1'b1;
                 clearing    <= 1'b1;

@@ -22,6 +22,8 @@ INSTANCES = {"stage_p": ["xstage1"], "copier": ["xcopier"], "refbank": ["xbank"]
 TIMER = (0.3, 8.0)
 # lower halves of the bank's stacked reference strings, in triode by design
 STACKED = {"rmid", "gbmid"}
+# the bank's loop resistor, in triode with no DC current
+RESISTORS = {"xzr"}
 # stage 1 input at the code 0 and code 15 centres, drawn current
 POINTS = {"code 0": -468.75e-9, "code 15": 468.75e-9}
 
@@ -82,7 +84,8 @@ def devices(netlist):
             l = size(parameters["l"].rstrip("u")) if parameters["l"].endswith("u") else float(parameters["l"]) * 1e6
             found.append((cell, words[0].lower(), words[5], words[2], w, l, words[1]))
     return [d[:6] for d in found
-            if d[3] in BIAS_GATES[d[0]] and (round(d[4], 3), round(d[5], 3)) != TIMER and d[6] not in STACKED]
+            if d[3] in BIAS_GATES[d[0]] and (round(d[4], 3), round(d[5], 3)) != TIMER and d[6] not in STACKED
+            and not (d[0] == "refbank" and d[1] in RESISTORS)]
 
 
 def main():

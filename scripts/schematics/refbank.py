@@ -23,7 +23,9 @@ def refbank(P):
     # loop compensation: the integrating node iref gets a capacitor and a series
     # resistor, whose zero sits below the follower pole at nb
     c.cap('cx', 'iref', 'cz', P['cx'], P['cx'], label='about 1 pF, loop crossover 0.6 to 0.8 MHz')
-    c.mos('zr', 'n', 'cz', 'vdd', 'vss', P['wzr'], P['lzr'], 1, label='series resistor in triode, its zero gives the loop 50 deg or more')
+    # The resistor's gate sits on iref, never on vdd: from vdd its gate charge put
+    # each 50 mV supply step onto iref (26 mV) and moved every sink for 200 ns.
+    c.mos('zr', 'n', 'cz', 'iref', 'vss', P['wzr'], P['lzr'], 1, label='series resistor in triode, its zero gives the loop 49 deg or more')
 
     # pc generator, 1 uA into a long PMOS diode
     c.units('gc', 'n', 'pc', 'nb', 'vss', wn, ln, 4, label='unit, no cascode: pc sits 0.71 V below vdd at ss_cold')
@@ -40,6 +42,6 @@ def refbank(P):
     return c
 
 DEFAULT = dict(wpbd=6, lpbd=24, wh=6, lh=24, wn=1, ln=24, wp=2, lp=8, wrc=2, lrc=1, wpc=4, lpc=0.3, wpcd=1.3, lpcd=6,
-               wncd=0.5, lncd=6, cx=26, wzr=0.3, lzr=30)
+               wncd=0.5, lncd=6, cx=26, wzr=0.3, lzr=20)
 if __name__ == '__main__':
     print(refbank(DEFAULT).spice())

@@ -1,0 +1,13 @@
+# worst setup and hold slack at each corner, in the final report's session
+set report [open $::env(REPORTS_DIR)/6_corner_slack.rpt w]
+foreach corner $::env(CORNERS) {
+  foreach {check delay} {setup max hold min} {
+    set path [lindex [find_timing_paths -path_delay $delay -corner $corner -sort_by_slack] 0]
+    if { $path == "" } {
+      close $report
+      error "no $check path at the $corner corner"
+    }
+    puts $report [format "%s %s %.4f" $corner $check [get_property $path slack]]
+  }
+}
+close $report
