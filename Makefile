@@ -12,6 +12,8 @@ include mk/logic.mk
 include mk/layout.mk
 include mk/logicbench.mk
 include mk/flow.mk
+include mk/model.mk
+include mk/plots.mk
 
 # ngspice start-up file for runs by hand, with the kit's compiled models
 build/spiceinit/.spiceinit:

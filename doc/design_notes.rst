@@ -161,7 +161,9 @@ A decision undone near threshold
   per conversion.
 
 Late decisions read as 12 for 8
-  Round 2's finding 13. Each stage has a 60 ns timer started at its release;
+  Round 2's finding 13. Each stage has a timer started at its release
+  (156 to 184 ns over the corners in the model bench, though its device was
+  labelled for about 60 ns until then);
   a stage still undecided when it ends latches a slow flag (s1 to s3 go to
   the column). The decode keeps the first slow stage's bit (1 if still
   undecided) and fills every later bit with its complement. The
@@ -171,9 +173,12 @@ Late decisions read as 12 for 8
   hold (reading 8): nearer the threshold stage 1's y first swings to the n
   side and the first-wins latch keeps n, so the decision time on that side
   is bounded by the latch.
-  The ss_cold run of the present design (``signoff sim ... late_decision
-  --corner ss_cold``, beside a CI run on the same cores) stopped at signoff's
-  30-minute limit, so ss_cold has no late-decision figure yet.
+  At ss_cold (``signoff sim signoff/pixel_adc.toml late_decision --corner
+  ss_cold``, 4.3 minutes) the bisection finds stage 1 deciding 645 ns after
+  hold at 501.06 nA, which reads 8, and 639 ns after hold at 498.77 nA,
+  which reads 7 (stage 1 slow, later bits its complement). An earlier run
+  beside a CI run on the same cores had stopped at signoff's 30-minute
+  limit, so the bench now has 60 minutes.
 
 Half reference sigma 0.8 %
   The half reference for stage 1 is a PMOS copy of pb, which comes from an
@@ -372,6 +377,18 @@ Detector dead band at ff
   transient carried through stage 1 (design review, round 3, findings 20
   and 22), and the row stays pending.
 
+  After the loop resistor's gate moved to iref (below), settle with near=1
+  reads 40.6 mV at ff_hot (met) and -98.4 mV at ss_hot (``signoff sim
+  signoff/pixel_adc.toml settle --corner ss_hot --at near=1``). The ss_hot
+  case is 11.9375 LSB, where stage 2 should see +7.8 nA. It is released at
+  350 ns, its y falls for 180 ns and it decides at 530 ns, as it should, but
+  x then falls 17 mV while in2 rises 3 mV over the next 300 ns, and y comes
+  back over the trip to 0.55 V by 890 ns. So stage 2 decides on an input
+  that is still moving, and the input it settles to is on the other side of
+  its decision point, a residue error of some 8 nA from stage 1. The code
+  reads 11, which is right. The decision on an unsettled input is the same
+  effect as before, and the row stays pending.
+
 Near-transition settle runs gave no value
   With near=1 the settle deck has six points, but scripts/points.py ran
   sixteen, and the ten with no analysis ended in "incomplete or empty
@@ -458,6 +475,48 @@ followers' dead zone at an operating point that sits exactly on the trip.
 The bench would still miss its row at that one input, so the case stays
 listed in signoff/pending. The held error at that crossing is 0.098 LSB
 against the project's 0.1.
+
+Model and logic bench
+---------------------
+
+Sweep parameter shadowed a node
+  In the chain's DC sweep a ``.csparam half`` collided with the bank's node
+  half in the dc plot, so some forced-decision patterns were skipped. The
+  parameter is now called upper.
+
+Agreement read the model's own timing
+  The model with decision times sat 1 to 2.7 nA below the sweep, because an
+  input a few nA from a decision point is still undecided at the strobe and
+  reads as 1, which a DC sweep can't show. The agreement now compares the
+  model with instant decisions and no copier terms, as the sweep feeds stage
+  1 the way the copier does in hold. The timed model is printed beside it.
+  The figure is 0.019 LSB at tt (``signoff sim signoff/pixel_adc.toml model
+  --corner tt --samples 0``).
+
+Independent draws overstated DNL
+  Gain and half of one stage correlate at about +0.8 over the 32 copies, and
+  the decision point with both at -0.5 to -0.65, because they share the
+  bank and the 2 Ib units. Drawn independently they gave a DNL of 0.41 LSB
+  with sigmas of the same size. The model draws the four terms of a stage
+  together with the correlation of that run's copies.
+
+Fewer stage copies changed the draws
+  Dropping the detector stages from the 32-copy model deck changed every
+  device's draw under the same seed (decision point sigma 8.19 against
+  8.69 nA), so the model deck keeps the detector copies and stays the same
+  circuit as stage_mismatch, at about a minute more per sample run.
+
+Slow-flag timer longer than its label
+  The model bench measures the slow-flag timer at 156 to 184 ns from
+  release over the corners, though its device was labelled for about
+  60 ns. The late-decision runs were made with the timer as it is, and the
+  model and documents now use the measured value.
+
+Logic bench expected the strobe one clock early
+  The first cocotb run failed every hit, because the bench counted the 20
+  edges from the first synchroniser flop. adc_ctrl counts from the
+  synchroniser's output, so the strobe comes 840 to 880 ns after the hit,
+  and the bench now expects that.
 
 Benches and simulation
 ----------------------

@@ -178,15 +178,13 @@ benches and notes, plus operating points run by hand at ss, 1.08 V, 0 C.
    * - 13
      - A late decision truncates the chain: 1100 = 12 read for 8.
      - breaks monotonicity near every major transition
-     - A 60 ns timer per stage and a slow flag latched when the stage has
+     - A timer per stage (156 to 184 ns from release over the corners, as
+       the model bench measures it) and a slow flag latched when the stage has
        not decided by then; adc_ctrl keeps the first slow stage's bit and
        fills the later bits with its complement.
      - ``late_decision`` bisects each side of the 7/8 transition and reads 8
-       and 7 at tt (the sign-off run). The ss_cold run by hand stopped at its
-       30-minute limit while the machine was shared, so it has no figure. On
-       the p side the latest decision found is
-       about 320 ns after hold, because nearer the threshold the first-wins
-       latch takes the n side.
+       and 7 at tt (the sign-off run). At ss_cold, by hand outside CI, it
+       finds decisions 645 and 639 ns after hold and reads 8 and 7.
    * - 14
      - More floating nodes in the whole held converter.
      - blocks every slow row
@@ -288,9 +286,11 @@ movement during a conversion (4 mV at most) and the dump replicas.
        sink, so standing-current mismatch lands in every residue: about
        14.7 nA sigma, estimated.
      - medium: dnl and inl
-     - The model is to carry the residue offset per branch.
-     - ``stage_mismatch`` prints the Iref step sigma (0.49 to 0.53 % in the sign-off run); the
-       per-branch residue at the decision point is for the model bench.
+     - The model carries each stage's half and full (steered Iref) terms,
+       gain and decision point, and draws them together with the
+       correlation that 32 stage copies of the same run show.
+     - ``model``: dnl and inl rows; ``stage_mismatch`` prints the Iref step
+       sigma.
    * - 24
      - The bias lines reach their DC level 8 to 9 us after the ramp, and the
        startup bench judges settling against the level at the hit.

@@ -25,12 +25,15 @@ class Stage:
 class Converter:
     stages: tuple = field(default_factory=lambda: (Stage(),) * BITS)
     half_in: float = IREF / 2      # steady half reference into stage 1
-    held_error: float = 0.0        # copier: held less tracked current, A
+    held_error: float = 0.0        # copier: held less tracked current at zero input, A
+    held_slope: float = 0.0        # copier: change of that error per ampere of input
+    held_noise: float = 0.0        # copier: rms of the held current, sampled once, A
     leak: float = 100e6            # front end's shunt resistance, ohm
-    input_volts: float = 0.0       # stage 1 input node, V; 0 leaves the leak out
+    input_volts: float = 0.0       # converter input node while tracking, V; 0 leaves the leak out
+    input_slope: float = 0.0       # change of that voltage per ampere of input, V/A
     release_first: float = 90e-9   # hold to stage 1 release, s
-    release_next: float = 10e-9    # completion to the next stage's release, s
-    timer: float = 60e-9           # slow flag timer from each release, s
+    release_next: float = 90e-9    # completion to the next stage's release, s
+    timer: float = 170e-9          # slow flag timer from each release, s
     strobe: float = 800e-9         # hold to strobe, s
 
 
@@ -69,9 +72,11 @@ def decision_time(stage, overdrive):
 
 def convert(current, converter, rng=None):
     """One conversion of a held input current, as the pixel and the column decode make it."""
-    held = current + converter.held_error
+    held = current + converter.held_error + converter.held_slope * current
     if converter.input_volts:
-        held -= converter.input_volts / converter.leak
+        held -= (converter.input_volts + converter.input_slope * current) / converter.leak
+    if rng is not None and converter.held_noise:
+        held += rng.normal(0.0, converter.held_noise)
     delta = held - converter.half_in
 
     p, n, slow, decided = [0] * BITS, [0] * BITS, [0] * (BITS - 1), [None] * BITS
@@ -133,20 +138,28 @@ def inl(points):
     return points / LSB - np.arange(1, CODES)
 
 
+TERMS = ("gain", "half", "full", "offset")
+
+
 def draw(converter, sigmas, rng):
     """One converter with each stage's terms drawn from their sigmas.
 
     sigmas: per stage, a dict of gain (relative), half and full (relative), offset (A),
-    and for the converter held_error and half_in (relative) under the key 'converter'.
+    and optionally 'correlation', the correlation matrix of those four terms in that order;
+    for the converter held_error and half_in (relative) under the key 'converter'.
     """
     stages = []
     for stage, sigma in zip(converter.stages, sigmas["stages"]):
+        unit = rng.standard_normal(len(TERMS))
+        if "correlation" in sigma:
+            unit = np.linalg.cholesky(np.asarray(sigma["correlation"], dtype=float)) @ unit
+        step = dict(zip(TERMS, unit * [sigma.get(term, 0.0) for term in TERMS]))
         stages.append(replace(
             stage,
-            gain=stage.gain * (1 + rng.normal(0.0, sigma.get("gain", 0.0))),
-            half=stage.half * (1 + rng.normal(0.0, sigma.get("half", 0.0))),
-            full=stage.full * (1 + rng.normal(0.0, sigma.get("full", 0.0))),
-            offset=stage.offset + rng.normal(0.0, sigma.get("offset", 0.0)),
+            gain=stage.gain * (1 + step["gain"]),
+            half=stage.half * (1 + step["half"]),
+            full=stage.full * (1 + step["full"]),
+            offset=stage.offset + step["offset"],
         ))
     top = sigmas.get("converter", {})
     return replace(
@@ -157,17 +170,22 @@ def draw(converter, sigmas, rng):
     )
 
 
+def drawn_transitions(converter, sigmas, draws=200, seed=1):
+    """The 15 transitions of each of many drawn converters, one row a draw."""
+    rng = np.random.default_rng(seed)
+    return np.array([transitions(draw(converter, sigmas, rng)) for _ in range(draws)])
+
+
 def linearity(converter, sigmas, draws=200, seed=1):
     """95th percentiles of the largest |DNL| and |INL| over many drawn converters.
 
     A missing code (a transition that never comes) counts as a DNL of -1 and an INL of 16."""
-    rng = np.random.default_rng(seed)
-    worst_dnl, worst_inl = np.empty(draws), np.empty(draws)
-    for index in range(draws):
-        points = transitions(draw(converter, sigmas, rng))
+    worst_dnl, worst_inl = [], []
+    for points in drawn_transitions(converter, sigmas, draws, seed):
         if np.isnan(points).any():
-            worst_dnl[index], worst_inl[index] = 1.0, float(CODES)
+            worst_dnl.append(1.0)
+            worst_inl.append(float(CODES))
             continue
-        worst_dnl[index] = np.max(np.abs(dnl(points)))
-        worst_inl[index] = np.max(np.abs(inl(points)))
+        worst_dnl.append(np.max(np.abs(dnl(points))))
+        worst_inl.append(np.max(np.abs(inl(points))))
     return np.percentile(worst_dnl, 95), np.percentile(worst_inl, 95)

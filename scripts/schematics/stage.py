@@ -85,7 +85,7 @@ def stage_p(P):
     # slow flag: timer from go, latched if not completed
     c.mos('tl1', 'p', 'tl', 'go', 'vdd', 0.3, 0.13, label='precharge')
     c.mos('tl2', 'n', 'tl', 'go', 'tn', 0.3, 0.13, label='start')
-    c.mos('tl3', 'n', 'tn', 'nb', 'vss', P['wdl'], P['ldl'], label='sets the far-decision time, about 60 ns')
+    c.mos('tl3', 'n', 'tn', 'nb', 'vss', P['wdl'], P['ldl'], label='sets the slow-flag time, about 170 ns')
     c.mos('tl4', 'n', 'vss', 'tl', 'vss', P['wtc'], P['ltc'], label='timer capacitor')
     inv('it', 'late', 'tl')
     # slow latch: weak inverter pair, set by late and not completed, reset while balanced

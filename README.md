@@ -81,11 +81,12 @@ On a fresh machine, the first command installs what the project uses, builds eve
 
 `.ci/run` takes about 90 minutes on 8 cores (5307 s for the converter's spec rows in the run above), over the 30-minute aim: the transistor benches run at four corners on extracted cells, and the eight-hit bench is the longest.
 
-`make` builds the cell netlists with xschem and the control logic with Yosys onto the kit's cells, `make sim` runs the eight-hit whole-converter transient at typical and prints the codes, and `make check` runs the unit tests and then `signoff run` on every configuration in signoff/.
+`make` builds the cell netlists with xschem and the control logic with Yosys onto the kit's cells, `make sim` runs the eight-hit whole-converter transient at typical and prints the codes, and `make check` runs the unit tests and then `signoff run` on every configuration in signoff/. `make logic-bench` runs the cocotb bench of adc_ctrl against the model and its Icarus reset test, and `make flow` takes adc_ctrl through the stock OpenROAD flow for ihp-sg13g2 (flow/run.py, work under build/flow).
 
-The project needs `signoff`, the sign-off command installed on these machines, together with ngspice, xschem, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of a sign-off run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+The project needs `signoff`, the sign-off command installed on these machines, together with ngspice, xschem, Yosys, Magic, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages (pytest, cocotb, numpy, matplotlib) come from requirements.txt into a venv under build/. The last line of a sign-off run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
 ## Documents
 
+- [doc/datasheet.rst](doc/datasheet.rst): the IP for a designer who places it: pins, conditions, timing, results and area.
 - [doc/design_review.rst](doc/design_review.rst): the review's failing cases, their fixes and the tests that cover them.
 - [doc/design_notes.rst](doc/design_notes.rst): failures met during design, with cause and fix, and the crossings of the specification's ranges.
