@@ -141,15 +141,20 @@ Timing
    * - 0
      - hit rises and sets hold and busy at once
    * - up to 10 ns
-     - hold reaches the pixel through its column line, the copier holds and stage 1 is released
-   * - up to about 700 ns
+     - hold reaches the pixel through its column line and the copier holds
+   * - about 100 ns
+     - stage 1 is released by its own delay after hold
+   * - up to about 650 ns
      - the last stage completes (ss, 1.08 V, both temperatures, every code centre)
    * - 840 to 880 ns
      - strobe, one clock wide, on the 20th clock edge after the two-flop synchroniser's output rises
-   * - one clock later
+   * - one clock after strobe falls (920 to 960 ns)
      - data[3:0] is registered, data_valid pulses for one clock, hold falls and the copier tracks again
    * - three clocks after hold falls
      - busy falls
+
+The code is registered a whole clock after the latches close, so a decision
+made as strobe falls has settled on the column lines before it is read.
 
 A stage that has not decided about 170 ns after its release (156 to 184 ns
 over the corners, measured by the model bench) latches its slow flag.
@@ -164,6 +169,107 @@ The figure below is one conversion at the code 5 centre at ss, 1.08 V,
 scripts/plot_conversion.py).
 
 .. image:: conversion_ss_cold.png
+
+Results
+-------
+
+The figures below come from the sign-off run of ``.ci/run`` on a clean clone
+of commit bfd4803 (2026-12-24), at tt (1.2 V, 27 C), ss_cold and ss_hot
+(1.08 V, 0 and 70 C, wcs passives) and ff_hot (1.32 V, 70 C, bcs passives).
+The worst corner is named where it matters. "Transistors" means the converter
+on the kit's devices with the copier and stage_p extracted from their
+layouts (capacitance only) and the reference bank and bit latches as
+schematics with estimated wiring. Every row of the specification is met
+except the stretch DNL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 18 24 20
+
+   * - Figure
+     - Limit
+     - Worst
+     - From
+   * - All 16 code centres, DC sweep of the held converter, every corner
+     - 0 wrong codes
+     - 0 codes
+     - transistors
+   * - 8 hits at codes 0 1 3 7 8 12 14 15, converter with logic, every corner
+     - 0 wrong codes
+     - 0 hits
+     - transistors with the synthesised logic
+   * - Control edges on pixel lines between hold and strobe
+     - 0
+     - 0 edges
+     - transistors with the synthesised logic
+   * - Extra comparator edges, 16 code centres
+     - 0
+     - 0 edges
+     - transistors
+   * - Last stage settled before the 800 ns strobe
+     - at least 100 ns
+     - 152.7 ns (ss_cold)
+     - transistors
+   * - Hit to data_valid
+     - at most 1000 ns
+     - 955.9 ns (ss_cold)
+     - transistors with the synthesised logic
+   * - Power at mid-scale, 1.2 V, 27 C
+     - at most 50 uW
+     - 44.9 uW
+     - transistors
+   * - Input-referred noise
+     - at most 15 nA rms (stretch 8)
+     - 4.58 nA (ss_cold)
+     - estimate from .noise
+   * - 16 code centres with a 50 mV, 1 ns supply step
+     - 0 wrong codes
+     - 0 codes (tt, ss_cold, ss_hot)
+     - transistors
+   * - Traff loop phase margin
+     - at least 45 deg
+     - 67.3 deg (ff_hot)
+     - transistors
+   * - First code after supply and reference ramp
+     - 0 wrong codes
+     - 0 hits; bias lines settle in 3.2 to 3.6 us
+     - transistors
+   * - DNL, 95th percentile of 200 draws
+     - at most 0.5 LSB (stretch 0.25)
+     - 0.381 LSB (ss_cold)
+     - model
+   * - INL, 95th percentile of 200 draws
+     - at most 0.75 LSB
+     - 0.500 LSB (ss_cold)
+     - model
+   * - Model against the 1/64 LSB transistor sweep
+     - at most 0.15 LSB
+     - 0.019 LSB (tt)
+     - model and transistors
+   * - Logic bench against the model
+     - 0 failed checks
+     - 0
+     - RTL
+   * - Outputs unknown after reset
+     - 0
+     - 0
+     - RTL
+   * - Flow: routing violations
+     - 0
+     - 0
+     - routed adc_ctrl
+   * - Flow: setup and hold slack, slow and fast, 5 % derate
+     - at least 0 ns
+     - 19.1 ns, 0.12 ns
+     - routed adc_ctrl
+
+Two of the project's own design rows are not met. A stage near its decision
+point can decide on an input that is still settling, and at ss_hot 1/16 LSB
+from the 11/12 transition stage 2's settled comparator output ends 98 mV
+inside the threshold it crossed (the code still reads right). Some
+current-path devices keep less than the 50 mV margin above saturation that
+the project aims for, by 17 mV at tt and 80 mV at ff_hot, at codes 0 and 15.
+Both are recorded in the design notes with three attempts each.
 
 Area
 ----

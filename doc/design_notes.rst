@@ -512,6 +512,23 @@ Slow-flag timer longer than its label
   60 ns. The late-decision runs were made with the timer as it is, and the
   model and documents now use the measured value.
 
+Records longer than CI
+  ``make model-records`` draws 2000 converters at ss_cold from each of the
+  two mismatch samples and runs the chain's DC sweep at ss_cold and tt
+  (4.9 minutes on commit bfd4803). DNL at the 95th percentile is 0.330 and
+  0.356 LSB and INL 0.436 and 0.490 LSB, against 0.365 and 0.381 LSB and
+  0.450 and 0.500 LSB from the 200 draws of the sign-off run. The model
+  agrees with the sweep within 0.020 LSB at ss_cold and 0.019 LSB at tt. No
+  run failed.
+
+Code registered on the edge that closed the latches
+  Round 3's finding 25. adc_ctrl registered the decode on the clock edge
+  that lowered strobe, so a stage deciding as the latches closed could
+  reach the data register part-way. The code is now registered one clock
+  after strobe falls. data_valid comes 40 ns later (955.5 to 955.9 ns after
+  the hit in the sign-off run), and the hits bench's second hit moved from
+  1345 to 1385 ns so that it still comes three clocks after busy falls.
+
 Logic bench expected the strobe one clock early
   The first cocotb run failed every hit, because the bench counted the 20
   edges from the first synchroniser flop. adc_ctrl counts from the

@@ -147,9 +147,9 @@ benches and notes, plus operating points run by hand at ss, 1.08 V, 0 C.
        units against 1 PMOS for the low threshold, the mirror for the high
        one), so they move with its trip.
      - ``dc_codes`` at ff_hot (code 7 reads 7); ``settle`` with near=1
-       prints the least clearance (detector_clearance row). At ff_hot the
-       clearance is negative 1/16 LSB from the transitions, because those
-       transitions sit more than 1/16 LSB off; pending.
+       prints the least clearance (detector_clearance row): 40.6 to 120.0
+       mV at tt, ss_cold and ff_hot and -98.4 mV at ss_hot in the sign-off
+       run, where a later stage decides on an input still settling; pending.
    * - 10
      - Traff loop margin of 10 to 30 degrees, and node fs with no DC path
        when balanced.
@@ -157,24 +157,26 @@ benches and notes, plus operating points run by hand at ss, 1.08 V, 0 C.
      - The follower's series diode is gone, so fs no longer exists. A 13 fF
        Miller capacitor from x to y.
      - ``comparator_loop`` at the four corners, eleven inputs from -450 to
-       +450 nA; a gain above 1 that never crosses fails. 57.8 to 59.5
-       degrees on the schematic (``signoff sim``, 2026-12-23).
+       +450 nA; a gain above 1 that never crosses fails. 67.3 to 74.2
+       degrees at the four corners (the sign-off run).
    * - 11
      - Bias lines settle in 10 us, so a hit 3 us after the ramp misreads.
      - blocks power_up at ss
-     - Generators at 1 uA each, no decoupling capacitors.
+     - Generators at 1 uA each, no decoupling capacitors, and a follower
+       loop on nb (finding 24).
      - ``startup`` with the hit 5 us after a 2 us ramp, printing the bias
-       settling time (4.9 us to 1 mV at ss_cold).
+       settling time (3.2 to 3.6 us to 1 mV at the four corners, the
+       sign-off run); ``refbank_loop`` holds the follower loop's phase
+       margin (47.5 to 59.7 degrees).
    * - 12
      - Stage 1 decision point sigma about 31 nA.
      - blocks dnl and inl
      - NMOS-only references of 1u/24u units on a 0.75 uA bias, 8 um2 PMOS
        mirror units, a half reference from strings of stage units (4x area)
-       and 4u/16u PMOS units.
+       and 6u/24u PMOS pb and half units.
      - ``stage_mismatch`` (32 copies, each with its own bank, two samples at
        tt and ss_cold, extracted stage_p, the sign-off run): decision point
-       6.9 to 8.4 nA, x2 gain 0.60 to 0.67 %, half reference 0.36 to 0.51 %
-       (one ss_cold sample misses 0.5 %, pending).
+       5.2 to 9.0 nA, x2 gain 0.48 to 0.52 %, half reference 0.39 to 0.42 %.
    * - 13
      - A late decision truncates the chain: 1100 = 12 read for 8.
      - breaks monotonicity near every major transition

@@ -14,7 +14,7 @@ benign-pixel is a 4-bit current-mode pixel ADC for an energy-resolving photon-co
 
 ## Results
 
-The converter converts at the four locked corners, with the copier and stage_p simulated from their extracted layouts. The table below is spec/table.md of `signoff run signoff/pixel_adc.toml` from `.ci/run` (`make check`) on a clean clone of commit dacf123 with an empty HOME, on 2026-12-23 (8 cores, 90.5 minutes for `.ci/run`). CI ended SIGNOFF FAIL for pixel_adc, because supply_step, met before this round of changes, failed; it now stands in the pending list. That commit differs from this one only in the pending list, a row's reason text and the documents. "Met on the schematic" is signoff's wording while the reference bank and bit latches have no layout; the copier and stage_p in these runs are the extracted ones. The figures of every row not met and the parts not built yet are in [signoff/pending](signoff/pending).
+The converter converts at the four locked corners, with the copier and stage_p simulated from their extracted layouts, and every row of the specification is met. The table below is spec/table.md of `signoff run signoff/pixel_adc.toml` from `.ci/run` (`make check`) on a clean clone of commit bfd4803 with an empty HOME, on 2026-12-24 (8 cores, 55.6 minutes for `.ci/run`, every configuration SIGNOFF OPEN). Two of the project's own rows are missed: detector_clearance at ss_hot and headroom at every corner, each after three recorded attempts, and they stand in the pending list with their figures. The stretch DNL row is missed and gates nothing. "Met on the schematic" is signoff's wording while the reference bank and bit latches have no layout; the copier and stage_p in these runs are the extracted ones. The DNL, INL and agreement rows come from the model bench, the logic rows from RTL simulation, and the flow rows from the routed adc_ctrl. The figures of every row not met and the parts not done are in [signoff/pending](signoff/pending).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -24,29 +24,30 @@ The converter converts at the four locked corners, with the copier and stage_p s
 | 8 hits (codes 0 1 3 7 8 12 14 15), whole converter with logic, every corner | at most 0 | 0 | hits | tt | 0 | 0 | met on the schematic |
 | clock and control transitions on pixel-side lines between hold and strobe | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
 | comparator output transitions beyond one per comparator per conversion, 16 code centres | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
-| last stage settled before the 800 ns strobe, every code centre | at least 100 | 152.71 | ns | ss_cold | 152.71 | 213.38 | met on the schematic |
-| hit to data-valid, worst of 8 hits | at most 1000 | 915.86 | ns | ss_cold | 915.84 | 915.86 | met on the schematic |
-| converter power over a conversion, mid-scale input | at most 50 | 44.939 | uW | tt | 44.939 | 44.939 | met on the schematic |
-| input-referred noise: hold kT/C times copier gm, copier and first stage to the first comparator's bandwidth, estimated from .noise | at most 15 | 4.5939 | nA | ss_cold | 3.7496 | 4.5939 | met on the schematic |
-| input-referred noise, stretch | at most 8 | 4.5939 | nA | ss_cold | 3.7496 | 4.5939 | met on the schematic (stretch) |
-| 16 code centres with a 50 mV, 1 ns supply step mid-conversion | at most 0 | 6 | codes | ss_cold | 5 | 6 | missed on the schematic |
-| phase margin of the Traff comparator's feedback loop, least over its input currents | at least 45 | 67.257 | deg | ff_hot | 67.257 | 74.158 | met on the schematic |
+| last stage settled before the 800 ns strobe, every code centre | at least 100 | 152.69 | ns | ss_cold | 152.69 | 213.22 | met on the schematic |
+| hit to data-valid, worst of 8 hits | at most 1000 | 955.87 | ns | ss_cold | 955.84 | 955.87 | met on the schematic |
+| converter power over a conversion, mid-scale input | at most 50 | 44.931 | uW | tt | 44.931 | 44.931 | met on the schematic |
+| input-referred noise: hold kT/C times copier gm, copier and first stage to the first comparator's bandwidth, estimated from .noise | at most 15 | 4.5762 | nA | ss_cold | 3.8038 | 4.5762 | met on the schematic |
+| input-referred noise, stretch | at most 8 | 4.5762 | nA | ss_cold | 3.8038 | 4.5762 | met on the schematic (stretch) |
+| 16 code centres with a 50 mV, 1 ns supply step mid-conversion | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
+| phase margin of the Traff comparator's feedback loop, least over its input currents | at least 45 | 67.256 | deg | ff_hot | 67.256 | 74.156 | met on the schematic |
 | supply and reference ramped from zero, then a mid-scale hit converts correctly | at most 0 | 0 | hits | tt | 0 | 0 | met on the schematic |
-| DNL, 95th percentile of 200 model draws, untrimmed, sigmas from fixed-seed stage mismatch runs | at most 0.5 |  | LSB |  |  |  | not measured |
-| INL, 95th percentile of 200 model draws, untrimmed | at most 0.75 |  | LSB |  |  |  | not measured |
-| DNL, 95th percentile, stretch | at most 0.25 |  | LSB |  |  |  | not measured (stretch) |
-| largest difference of the model's 15 transition currents from a 1/64 LSB transistor sweep | at most 0.15 |  | LSB |  |  |  | not measured |
-| cocotb bench against the model: failed checks | at most 0 |  | checks |  |  |  | not measured |
-| Icarus reset test: outputs unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
-| stock OpenROAD flow: routing violations | at most 0 |  | violations |  |  |  | not measured |
-| stock OpenROAD flow: worst setup slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| stock OpenROAD flow: worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| settled comparator output beyond the detector threshold it crossed, 1/16 LSB either side of the 3/4, 7/8 and 11/12 transitions | at least 10 | -87.358 | mV | ss_hot near=1 | -87.358 | 118.69 | missed on the schematic |
+| DNL, 95th percentile of 200 model draws, untrimmed, sigmas from fixed-seed stage mismatch runs | at most 0.5 | 0.3811 | LSB | ss_cold sample 2 | 0.2846 | 0.3811 | met on the schematic |
+| INL, 95th percentile of 200 model draws, untrimmed | at most 0.75 | 0.4998 | LSB | ss_cold sample 2 | 0.3357 | 0.4998 | met on the schematic |
+| DNL, 95th percentile, stretch | at most 0.25 | 0.3811 | LSB | ss_cold sample 2 | 0.2846 | 0.3811 | missed on the schematic (stretch) |
+| largest difference of the model's 15 transition currents from a 1/64 LSB transistor sweep | at most 0.15 | 0.0193 | LSB | tt | 0.0193 | 0.0193 | met on the schematic |
+| cocotb bench against the model: failed checks | at most 0 | 0 | checks | tt | 0 | 0 | met |
+| Icarus reset test: outputs unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| stock OpenROAD flow: routing violations | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| stock OpenROAD flow: worst setup slack, slow and fast, 5% derate | at least 0 | 19.125 | ns | tt | 19.125 | 19.125 | met |
+| stock OpenROAD flow: worst hold slack, slow and fast, 5% derate | at least 0 | 0.1229 | ns | tt | 0.1229 | 0.1229 | met |
+| settled comparator output beyond the detector threshold it crossed, 1/16 LSB either side of the 3/4, 7/8 and 11/12 transitions | at least 10 | -98.447 | mV | ss_hot near=1 | -98.447 | 119.97 | missed on the schematic |
 | input bisected until stage 1 decides about 650 ns after hold, each side of 500 nA, reads 8 above and 7 below | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| stage decision point referred to the input, sigma over 32 stage copies with their own banks | at most 10 | 9.0427 | nA | ss_cold sample 1 | 5.1843 | 9.0427 | met on the schematic |
-| x2 mirror gain, sigma over 32 stage copies, in percent of the gain | at most 1 | 0.51803 | % | ss_cold sample 2 | 0.48122 | 0.51803 | met on the schematic |
-| half reference, sigma over 32 reference banks, in percent of Iref/2 | at most 0.5 | 0.41668 | % | ss_cold sample 1 | 0.38803 | 0.41668 | met on the schematic |
-| least distance of a detector threshold from its own amplifier's trip, 32 stage copies, mV | at least 10 | 24.984 | mV | ss_cold sample 2 | 24.984 | 65.793 | met on the schematic |
+| stage decision point referred to the input, sigma over 32 stage copies with their own banks | at most 10 | 9.0423 | nA | ss_cold sample 1 | 5.1838 | 9.0423 | met on the schematic |
+| x2 mirror gain, sigma over 32 stage copies, in percent of the gain | at most 1 | 0.51804 | % | ss_cold sample 2 | 0.48124 | 0.51804 | met on the schematic |
+| half reference, sigma over 32 reference banks, in percent of Iref/2 | at most 0.5 | 0.41668 | % | ss_cold sample 1 | 0.38809 | 0.41668 | met on the schematic |
+| least distance of a detector threshold from its own amplifier's trip, 32 stage copies, mV | at least 10 | 24.985 | mV | ss_cold sample 2 | 24.985 | 65.807 | met on the schematic |
+| phase margin of the reference bank's follower loop on nb, the held converter as its load | at least 45 | 47.5 | deg | ff_hot | 47.5 | 59.7 | met on the schematic |
 | current-path devices of stage 1, the copier (tracking) and the bank above saturation, codes 0 and 15 | at least 50 | -79.8 | mV | ff_hot | -79.8 | -17.2 | missed on the schematic |
 
 The drawn blocks' own rows (signoff/copier.toml, signoff/stage_p.toml, same CI run): the copier's held error is 0.053 to 0.087 LSB over tt, ss_cold and ff_hot (worst at ff_hot) against the project's 0.1, and stage_p's decision time with 1 LSB of overdrive is 150.7 to 176.4 ns (worst at ss_cold) against 200, with no wrong decision. Both layouts have zero DRC errors and match LVS.
@@ -69,6 +70,8 @@ The schematics are generated by scripts/schematics/emit.py from the cell descrip
 | copier | 1537 um2 | 0 errors | match | signoff/copier.toml |
 | stage_p | 4570.6 um2 | 0 errors | match | signoff/stage_p.toml |
 
+adc_ctrl goes through the stock OpenROAD flow for ihp-sg13g2 (flow/run.py, 25 MHz, slow and fast Liberty corners with a 5 % derate): 1778 um2 of standard cells, routed with no violation, 19.1 ns of setup and 0.12 ns of hold slack in the run above.
+
 ![copier layout](doc/copier_layout.png)
 ![stage_p layout](doc/stage_p_layout.png)
 
@@ -79,7 +82,7 @@ On a fresh machine, the first command installs what the project uses, builds eve
     bash .ci/run
     make sim
 
-`.ci/run` takes about 90 minutes on 8 cores (5307 s for the converter's spec rows in the run above), over the 30-minute aim: the transistor benches run at four corners on extracted cells, and the eight-hit bench is the longest.
+`.ci/run` took 55.6 minutes on 8 cores in the run above (3230 s for the converter's spec rows), over the 30-minute aim: the transistor benches run at four corners on extracted cells, and the eight-hit bench is the longest.
 
 `make` builds the cell netlists with xschem and the control logic with Yosys onto the kit's cells, `make sim` runs the eight-hit whole-converter transient at typical and prints the codes, and `make check` runs the unit tests and then `signoff run` on every configuration in signoff/. `make logic-bench` runs the cocotb bench of adc_ctrl against the model and its Icarus reset test, and `make flow` takes adc_ctrl through the stock OpenROAD flow for ihp-sg13g2 (flow/run.py, work under build/flow).
 
