@@ -58,7 +58,7 @@ The drawn blocks' own rows (signoff/copier.toml, signoff/stage_p.toml, same CI r
 |---|---|---|
 | copier | cells/copier.sch, layout/copier.tcl | cascoded NMOS memory transistor, 218 fF cap_cmim hold, charge-cancelled sample switch, output cascode on a 0.75 uA floor, half reference steered into the memory node in hold |
 | stage_p | cells/stage_p.sch, layout/stage_p.tcl | all four stages: x2 PMOS mirror of 1+2+2 units with LV cascodes, NMOS unit sinks (2 Ib, 2 Ib - Iref/2, steered Iref), Traff comparator with 13 fF Miller capacitor, ratioed detectors, first-wins decision latch, release delay, slow-flag timer |
-| refbank | cells/refbank.sch | 1 uA reference from strings of stage units, pb, pc and nc generators, half reference for the copier |
+| refbank | cells/refbank.sch | 1 uA reference from strings of stage units, a compensated follower loop driving nb, pb, pc and nc generators, half reference for the copier |
 | bitlatch | cells/bitlatch.sch | transmission-gate latch, open while strobe is high, drives the column line |
 | pixel_adc | spice/pixel_adc.spice | the converter; stages 2 and 4 wired to the opposite latches; wiring between blocks estimated |
 | adc_ctrl | rtl/adc_ctrl.sv | hold, strobe, decode with slow flags, data_valid and busy |
