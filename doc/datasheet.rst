@@ -65,7 +65,7 @@ Pixel (pixel_adc, transistor level):
    * - s1..s3
      - output
      - CMOS, vdd
-     - slow flag: stage k was still undecided when its timer (about 170 ns) ended
+     - slow flag: stage k was still undecided when its timer (about 165 ns) ended
 
 Column logic (adc_ctrl, sg13g2_stdcell):
 
@@ -156,8 +156,9 @@ Timing
 The code is registered a whole clock after the latches close, so a decision
 made as strobe falls has settled on the column lines before it is read.
 
-A stage that has not decided about 170 ns after its release (156 to 184 ns
-over the corners, measured by the model bench) latches its slow flag.
+A stage that has not decided about 165 ns after its release (153 to 179 ns
+over the corners and samples, measured by the model bench in the sign-off
+run) latches its slow flag.
 The decode keeps the first slow stage's bit (1 if it is still undecided at
 the strobe) and fills every later bit with its complement. With no slow
 stage, the first stage with neither p nor n reads 1 and the later bits 0.
@@ -283,10 +284,11 @@ Area
      - Source
    * - copier
      - 1537
-     - drawn (layout/copier.tcl), measured
+     - drawn (layout/copier.tcl), measured by ``make layout``
    * - stage_p, one stage
      - 4570.6
-     - drawn (layout/stage_p.tcl), measured; the pixel has four
+     - drawn (layout/stage_p.tcl), measured by ``make layout``; the pixel
+       has four
    * - refbank
      - about 4000
      - estimated: 1832 um2 of gate, mostly 24 um long units, at about
@@ -300,8 +302,8 @@ Area
      - sum of the above; the wiring between blocks is not drawn
    * - adc_ctrl
      - 1778
-     - standard-cell area from the OpenROAD flow (core 5447 um2 at 25 %
-       utilisation), once per column
+     - standard-cell area from the OpenROAD flow in the sign-off run (core
+       5915 um2 at 30 % utilisation), once per column
 
 The two drawn blocks are shown below (made by scripts/layout_png.py from the
 GDS that ``make layout`` writes).
@@ -319,7 +321,7 @@ way the copier feeds it in hold). The model takes every term from block
 simulations made in the same run: each stage's x2 gain, half and steered
 Iref terms and decision point from 32 stage copies, its decision time
 against overdrive, the copier's held error and the front end's leak. The
-largest difference of the 15 transitions is 0.019 LSB.
+largest difference of the 15 transitions is 0.019 LSB in the sign-off run.
 
 .. image:: transfer_curve.png
 

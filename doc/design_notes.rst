@@ -162,7 +162,7 @@ A decision undone near threshold
 
 Late decisions read as 12 for 8
   Round 2's finding 13. Each stage has a timer started at its release
-  (156 to 184 ns over the corners in the model bench, though its device was
+  (153 to 179 ns over the corners in the sign-off run's model bench, though its device was
   labelled for about 60 ns until then);
   a stage still undecided when it ends latches a slow flag (s1 to s3 go to
   the column). The decode keeps the first slow stage's bit (1 if still
@@ -507,8 +507,8 @@ Fewer stage copies changed the draws
   circuit as stage_mismatch, at about a minute more per sample run.
 
 Slow-flag timer longer than its label
-  The model bench measures the slow-flag timer at 156 to 184 ns from
-  release over the corners, though its device was labelled for about
+  The model bench measures the slow-flag timer at 153 to 179 ns from
+  release over the corners and samples (sign-off run of commit bfd4803), though its device was labelled for about
   60 ns. The late-decision runs were made with the timer as it is, and the
   model and documents now use the measured value.
 

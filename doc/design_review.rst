@@ -180,8 +180,8 @@ benches and notes, plus operating points run by hand at ss, 1.08 V, 0 C.
    * - 13
      - A late decision truncates the chain: 1100 = 12 read for 8.
      - breaks monotonicity near every major transition
-     - A timer per stage (156 to 184 ns from release over the corners, as
-       the model bench measures it) and a slow flag latched when the stage has
+     - A timer per stage (153 to 179 ns from release over the corners, as
+       the model bench of the sign-off run measures it) and a slow flag latched when the stage has
        not decided by then; adc_ctrl keeps the first slow stage's bit and
        fills the later bits with its complement.
      - ``late_decision`` bisects each side of the 7/8 transition and reads 8
