@@ -42,9 +42,9 @@ foreach expected $codes
   end
   let point = $expected + 0.5
   let amps = point * 62.5n
-  alterparam current = $&amps
-  reset
-  tran 1n 960n
+  * alter needs no reload of the deck
+  alter @i.xfront.isignal[dc] = $&amps
+  tran 5n 960n
   set point = "$&point"
 
   * latched levels at the end of the run, decoded by scripts/decode.py

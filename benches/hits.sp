@@ -1,4 +1,4 @@
-* hits: two of the eight hits, whole converter with its synthesised control on kit cells at 25 MHz
+* hits: two of the eight hits, whole converter at 25 MHz with its synthesised control in Icarus
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -7,14 +7,14 @@
 .include ../build/cells/copier.spice
 .include ../build/cells/stage_p.spice
 .include ../build/cells/bitlatch.spice
-.include ../build/adc_ctrl/adc_ctrl.spice
 .include ../spice/pixel_adc.spice
 .include harness.spice
 
 .param vdd=1.2
-* At ff_hot and reltol=1e-4 the pair (0, 1) stopped at 1.66 us with the step collapsed on iin,
-* a node that is only decaying slowly there. The tighter reltol runs through with the same waveforms.
-.option method=gear reltol=5e-5 noopiter rshunt=1e12
+* With the logic in Icarus, reltol 1e-3 runs through at every corner with the codes of 5e-5 and
+* valid_ns within 0.12 ns of it; the stall at ff_hot that once needed 5e-5 came with the logic
+* on kit transistors and a 0.25 ns step.
+.option method=gear reltol=2e-4 noopiter rshunt=1e12
 .csparam supply={vdd}
 .csparam first_code={first}
 .csparam second_code={second}
@@ -45,9 +45,66 @@ vhit hit_source 0 pwl(0 0
 + {h2-0.5n} 0 {h2+0.5n} {vdd} {h2+19.5n} {vdd} {h2+20.5n} 0)
 rhit hit_source hit 1k
 
-* control in the periphery, pixel at the end of 1 mm column lines
-xcontrol clock reset_n hit col_p4 col_p3 col_p2 col_p1 col_n4 col_n3 col_n2 col_n1 col_s3 col_s2 col_s1
-+ hold strobe data3 data2 data1 data0 data_valid busy vlogic 0 adc_ctrl
+* control logic: the gate netlist in Icarus on the kit's zero-delay cell models
+* Every output but busy is the Q of an sg13g2_dfrbpq_1, whose last two stages are inverters sized
+* as sg13g2_inv_1; they run on transistors below, so the edges into the lines are the cell's own
+* at every corner. The bridge delay is the flop's clock to Q (0.64 ns slew, least load) less those
+* two stages, from the Liberty of the corner's supply: it has no 0 C or 70 C, so ss takes its
+* 125 C figure and ff its -40 C one.
+.param clock_to_stage={vdd < 1.14 ? 0.32n : vdd > 1.26 ? 0.15n : 0.22n}
+.model control_logic d_cosim simulation="ivlng" sim_args=["../build/adc_ctrl/adc_ctrl.vvp"]
++ delay={clock_to_stage}
+.model control_input adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+.model control_output dac_bridge out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n
+acontrol_input [clock reset_n hit col_p4 col_p3 col_p2 col_p1 col_n4 col_n3 col_n2 col_n1 col_s3 col_s2 col_s1]
++ [logic_clock logic_reset_n logic_hit logic_p4 logic_p3 logic_p2 logic_p1
++ logic_n4 logic_n3 logic_n2 logic_n1 logic_s3 logic_s2 logic_s1] control_input
+acontrol [logic_clock logic_reset_n logic_hit logic_p4 logic_p3 logic_p2 logic_p1
++ logic_n4 logic_n3 logic_n2 logic_n1 logic_s3 logic_s2 logic_s1]
++ [logic_hold logic_strobe logic_data3 logic_data2 logic_data1 logic_data0 logic_valid logic_busy]
++ control_logic
+acontrol_output [logic_hold logic_strobe logic_data3 logic_data2 logic_data1 logic_data0 logic_valid logic_busy]
++ [hold_stage strobe_stage data3_stage data2_stage data1_stage data0_stage valid_stage busy] control_output
+
+* flop output stages
+xhold_stage hold_inverted hold_stage vlogic 0 sg13g2_inv_1
+xhold_drive hold hold_inverted vlogic 0 sg13g2_inv_1
+xstrobe_stage strobe_inverted strobe_stage vlogic 0 sg13g2_inv_1
+xstrobe_drive strobe strobe_inverted vlogic 0 sg13g2_inv_1
+xdata3_stage data3_inverted data3_stage vlogic 0 sg13g2_inv_1
+xdata3_drive data3 data3_inverted vlogic 0 sg13g2_inv_1
+xdata2_stage data2_inverted data2_stage vlogic 0 sg13g2_inv_1
+xdata2_drive data2 data2_inverted vlogic 0 sg13g2_inv_1
+xdata1_stage data1_inverted data1_stage vlogic 0 sg13g2_inv_1
+xdata1_drive data1 data1_inverted vlogic 0 sg13g2_inv_1
+xdata0_stage data0_inverted data0_stage vlogic 0 sg13g2_inv_1
+xdata0_drive data0 data0_inverted vlogic 0 sg13g2_inv_1
+xvalid_stage valid_inverted valid_stage vlogic 0 sg13g2_inv_1
+xvalid_drive data_valid valid_inverted vlogic 0 sg13g2_inv_1
+
+* input pins of the netlist's cells, typical Liberty
+cpins_clock clock 0 47.1f
+cpins_reset reset_n 0 88.7f
+cpins_hit hit 0 2.77f
+cpins_p4 col_p4 0 3.02f
+cpins_p3 col_p3 0 5.27f
+cpins_p2 col_p2 0 5.16f
+cpins_p1 col_p1 0 6.30f
+cpins_n4 col_n4 0 2.87f
+cpins_n3 col_n3 0 3.03f
+cpins_n2 col_n2 0 6.07f
+cpins_n1 col_n1 0 5.61f
+cpins_s3 col_s3 0 5.14f
+cpins_s2 col_s2 0 6.03f
+cpins_s1 col_s1 0 8.85f
+cpins_hold hold 0 3.72f
+cpins_strobe strobe 0 5.79f
+cpins_data3 data3 0 3.04f
+cpins_data2 data2 0 2.87f
+cpins_data1 data1 0 2.87f
+cpins_data0 data0 0 2.87f
+
+* column lines between the periphery and the pixel
 xhold_line hold pixel_hold 0 column_line
 xstrobe_line strobe pixel_strobe 0 column_line
 xdut vdd 0 iin iref pixel_hold pixel_strobe p4 p3 p2 p1 n4 n3 n2 n1 s3 s2 s1 pixel_adc
@@ -87,9 +144,10 @@ xload_valid data_valid 0 cparasitic c=20f
 xload_busy busy 0 cparasitic c=20f
 
 .control
-save v(hit) v(pixel_hold) v(pixel_strobe) v(data3) v(data2) v(data1) v(data0) v(data_valid) v(busy) v(iin)
-* the kit's cells need steps of 0.25 ns or less, or the clock node stalls
-tran 0.25n 2.45u 0 0.25n
+save v(hit) v(pixel_hold) v(pixel_strobe) v(data3) v(data2) v(data1) v(data0) v(data_valid) v(iin)
+esave none
+* With no maximum step ngspice caps the step at tstep, so tstep is a quarter of the clock.
+tran 10n 2.45u
 let half = 0.5*supply
 
 let code_errors = 0

@@ -42,9 +42,8 @@ foreach side 1 -1
   let step = 0
   while step < 10
     let amps = (near + far) / 2
-    alterparam current = $&amps
-    reset
-    tran 1n 960n
+    alter @i.xfront.isignal[dc] = $&amps
+    tran 5n 960n
     let decided_at = 1
     meas tran decided_at when v(xdut.done1)=half rise=1
     let last = length(time) - 1
@@ -57,9 +56,8 @@ foreach side 1 -1
     end
     let step = step + 1
   end
-  alterparam current = $&far
-  reset
-  tran 1n 960n
+  alter @i.xfront.isignal[dc] = $&far
+  tran 5n 960n
   let decided_at = 1
   meas tran decided_at when v(xdut.done1)=half rise=1
   let after_hold = (decided_at - 100n) * 1e9

@@ -63,9 +63,17 @@ foreach point $points
     continue
   end
   let amps = $point * 62.5n
-  alterparam current = $&amps
-  reset
-  tran 1n 960n
+  * Near a transition a stage decides on an input that is still drifting, and its
+  * settled y there moves with the time step (ff_hot, 7.9375 LSB: 40.6 mV at 1 ns,
+  * -99.3 mV at 5 ns), so the near points keep the 1 ns step and the reload.
+  if near > 0.5
+    alterparam current = $&amps
+    reset
+    tran 1n 960n
+  else
+    alter @i.xfront.isignal[dc] = $&amps
+    tran 5n 960n
+  end
 
   * edges on p, n and completion, before the strobe
   let level_count = length(time)

@@ -39,7 +39,7 @@ let dc_levels[4] = v(xdut.half)
 print dc_levels
 set dc_plot = $curplot
 
-tran 2n 7.86u
+tran 10n 7.86u
 
 * last time before the hit that a line is more than 1 mV from its DC level, from the ramp's end
 let bias_settle_ns = 0

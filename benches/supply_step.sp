@@ -19,11 +19,9 @@
 
 * The supply steps up 50 mV as stages 1 and 3 are released and back down as
 * stages 2 and 4 are, each 2 ns after that stage's own release edge, so every
-* comparator decides on a moving supply. A first run without steps finds the
-* release edges.
-.param rise1=2u fall2=3u rise3=4u fall4=5u
-vsupply vdd 0 pwl(0 {vdd} {rise1} {vdd} {rise1+1n} {vdd+0.05} {fall2} {vdd+0.05} {fall2+1n} {vdd}
-+ {rise3} {vdd} {rise3+1n} {vdd+0.05} {fall4} {vdd+0.05} {fall4+1n} {vdd})
+* comparator decides on a moving supply. A first run without steps, stopped once
+* stage 4 is released, finds the release edges.
+vsupply vdd 0 pwl(0 {vdd} 1u {vdd})
 ireference vdd iref 1u
 .param current=31.25n hold_at=100n strobe_at=900n
 .include held_converter.spice
@@ -43,15 +41,15 @@ foreach expected 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let point = $expected + 0.5
   let amps = point * 62.5n
   set point = "$&point"
-  alterparam current = $&amps
+
+  * The current and the steps are set by alter, so the deck is not read again.
+  alter @i.xfront.isignal[dc] = $&amps
 
   * release edges, no step
-  alterparam rise1 = 2u
-  alterparam fall2 = 3u
-  alterparam rise3 = 4u
-  alterparam fall4 = 5u
-  reset
-  tran 1n 960n
+  alter @vsupply[pwl] = [ 0 $&supply 1u $&supply ]
+  stop when v(xdut.xstage4.go) > $&half
+  tran 5n 960n
+  delete all
   let edge = 1
   meas tran edge when v(xdut.xstage1.go)=half rise=1
   let step1 = edge + 2n
@@ -68,12 +66,14 @@ foreach expected 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     echo "point $point: a stage was never released, so the step can't be placed"
     echo missing $point $expected >> levels.txt
   else
-    alterparam rise1 = $&step1
-    alterparam fall2 = $&step2
-    alterparam rise3 = $&step3
-    alterparam fall4 = $&step4
-    reset
-    tran 1n 960n
+    let high = supply + 0.05
+    let up1 = step1 + 1n
+    let down2 = step2 + 1n
+    let up3 = step3 + 1n
+    let down4 = step4 + 1n
+    alter @vsupply[pwl] = [ 0 $&supply $&step1 $&supply $&up1 $&high $&step2 $&high $&down2 $&supply $&step3 $&supply $&up3 $&high $&step4 $&high $&down4 $&supply ]
+    echo "point $point: steps at $&step1 $&step2 $&step3 $&step4 s"
+    tran 5n 960n
 
     * latched levels at the end of the run, decoded by scripts/decode.py
     let last = length(time) - 1

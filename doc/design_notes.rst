@@ -574,6 +574,63 @@ Edges counted at the window's end
   counting changes, which counted a flag that was still high at the window's
   end as an extra edge. It now counts changes first and masks the changes.
 
+Sign-off cost
+-------------
+
+A fresh sign-off of the design before this work used 438 core-minutes, more
+than a 2-core machine can run in CI's 120 minutes. Each bench below was made
+cheaper without dropping a case, a corner or a row. Core-seconds are user plus
+sys of ``signoff sim`` on 2026-12-24, 8 cores shared with other runs.
+
+============  ==================================================  ==========  ==========
+Bench         Change                                              Before (s)  After (s)
+============  ==================================================  ==========  ==========
+hits          adc_ctrl's gate netlist in Icarus through d_cosim;   2895 (tt)   332 (tt)
+              no 0.25 ns step, reltol 1e-3
+dc_codes      5 ns step limit in place of 1 ns; input set by       388 (tt)    1130 (4
+              alter, so the deck is not read again                             corners)
+settle        the same at the 16 centres; the near points keep      732 (tt)    2219 (4
+              1 ns and the reload                                              corners)
+supply_step   first run stopped at stage 4's release; input and    721 (tt)    472 (tt)
+              steps set by alter, no reload; 5 ns step
+late_decision 5 ns step, alter                                     451 (tt)    292 (tt)
+startup       10 ns step limit in place of 2 ns                    56 (tt)     28 (tt)
+============  ==================================================  ==========  ==========
+
+Figures at the worst corner, before (CI run of bfd4803) and after:
+
+* hits: 0 errors at every corner, pixel_toggles 0; valid_ns 955.87 ns at
+  ss_cold before, 955.94 ns at ss_cold and 955.99 ns at ss_hot after. The
+  0.12 ns is the flop's clock-to-Q, now a bridge delay plus the flop's two
+  output inverters on transistors, against the whole cell before.
+* dc_codes: 0 errors at every corner, before and after.
+* settle: margin 152.69 ns before and 152.98 ns after at ss_cold (the 1 ns
+  step bounded the edge time before), 0 extra edges; detector clearance at the
+  near points unchanged (119.97, 79.14, -98.45 and 40.55 mV at tt, ss_cold,
+  ss_hot and ff_hot).
+* supply_step: 0 errors at tt, ss_cold and ss_hot; the steps land within
+  0.2 ns of the 1 ns runs' release edges.
+* late_decision at tt: 8 and 7 before and after. The bisection ends at
+  500.176 and 497.070 nA (decisions 628.6 and 644.9 ns after hold) before, and
+  at 500.352 and 497.246 nA (622.8 and 647.4 ns) after. Near 650 ns the
+  decision time moves by tens of ns per 0.1 nA, so a change of the step moves
+  the bisection's end by three of its 0.06 nA steps.
+* startup: bias lines settled 3207 ns after the ramp before and 3205 ns after
+  at tt, correct code.
+
+Near a transition the step changes the answer
+  With a 5 ns step at the near points, the ff_hot clearance at 7.9375 LSB went
+  from 40.6 to -99.3 mV, and with reltol 2e-4 at tt the same point went from
+  126 to -85 mV. At tt and 11.9375 LSB it reads 113.4, 120.0, 115.9 and
+  114.6 mV at 0.5, 1, 2 and 5 ns. The stage there decides on an input that is
+  still drifting by a few nA (the bias drift of round 4), so its settled y is
+  numerically ill-conditioned. The near points keep the 1 ns step and reltol
+  1e-4 of the earlier runs, and the converter decks keep reltol 1e-4.
+
+Each changed converter bench was run by hand with its input one LSB high at
+the code 5 centre (a patched copy of the deck): dc_codes, settle and
+supply_step each read 6 for 5 and count one code error.
+
 Tool traps
 ----------
 

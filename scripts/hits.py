@@ -14,13 +14,21 @@ import points  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "hits.sp"
+LOGIC = ROOT / "build" / "adc_ctrl" / "adc_ctrl.vvp"
 PAIRS = [(0, 1), (3, 7), (8, 12), (14, 15)]
 
 # how each figure of a pair joins the others
 JOIN = {"code_errors": sum, "valid_ns": max, "pixel_toggles": sum, "input_max_v": max}
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b(?!: measure)|Timestep too small|simulation\(s\) aborted", re.M)
+# d_cosim and Icarus report some failures as warnings, or only on stderr, and the run goes on
+# with the logic's outputs held; each of those voids the pair.
+ERROR = re.compile(
+    r"^\s*(Error|ERROR|Fatal)\b(?!: measure)|Timestep too small|simulation\(s\) aborted"
+    r"|d_cosim failed|Cannot open shared library|Icarus shim failed|Unable to open input file"
+    r"|mismatched XSPICE/co-simulator|time reversal|event is in the past|output in the past"
+    r"|impossible delay|queue overflow",
+    re.M)
 
 
 def figures(log):
@@ -56,7 +64,7 @@ def run(pair, folder, header, netlist):
     if done.returncode != 0 or ERROR.search(log):
         raise RuntimeError(f"ngspice failed on the pair {pair}; see {deck.with_suffix('.log')}")
     for line in log.split("\n"):
-        if line.startswith("hit "):
+        if re.match(r"hit \d+:", line):
             print(f"pair {pair[0]} {pair[1]}, {line}")
     return figures(log)
 
@@ -65,6 +73,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--workers", type=int, default=min(4, os.cpu_count() or 1))
     arguments = parser.parse_args()
+    if not LOGIC.is_file():
+        raise OSError(f"no {LOGIC}; make logic builds it")
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "hits")).resolve()
     folder.mkdir(parents=True, exist_ok=True)

@@ -61,3 +61,23 @@ def test_no_pair_fails():
 def test_error_in_log_is_caught():
     assert hits.ERROR.search("doAnalyses: TRAN:  Timestep too small; time = 3.2e-06")
     assert not hits.ERROR.search("Error: measure  edge  when(WHEN) : out of interval")
+
+
+@pytest.mark.parametrize("line", [
+    "/work/main/build/adc_ctrl/adc_ctrl.vvp: Unable to open input file.",
+    "Instance: acontrol   Message: Warning: mismatched XSPICE/co-simulator input counts: 14/0.",
+    "Cannot open shared library ivlng: /usr/local/lib/ngspice/ivlng.so: cannot open shared object file",
+    "Instance: acontrol   Message: d_cosim failed to load simulation binary ivlng.",
+    "Icarus shim failed to load VVP library",
+    "Error: time reversal (1.2e-06->1.1e-06) in Icarus Shim VPI!",
+    "Instance: acontrol   Message: WARNING: output scheduled with impossible delay (-1e-10) at 1e-06/1e-06.",
+])
+def test_cosimulation_failure_is_caught(line):
+    assert hits.ERROR.search(LOG + line + "\n")
+
+
+def test_missing_logic_build_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(hits, "LOGIC", tmp_path / "adc_ctrl.vvp")
+    monkeypatch.setattr("sys.argv", ["hits.py"])
+    with pytest.raises(OSError, match="make logic"):
+        hits.main()

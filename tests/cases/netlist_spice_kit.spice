@@ -1,10 +1,0 @@
-* Pin order of a few sg13g2_stdcell cells, for the netlist_spice tests
-.subckt sg13g2_inv_1 Y A VDD VSS
-.ends
-.subckt sg13g2_nand2_1 Y A B VDD VSS
-.ends
-.subckt sg13g2_tiehi L_HI VDD VSS
-.ends
-.subckt sg13g2_dfrbpq_1 Q CLK D
-+ RESET_B VDD VSS
-.ends
