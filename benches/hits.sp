@@ -11,9 +11,8 @@
 .include harness.spice
 
 .param vdd=1.2
-* With the logic in Icarus, reltol 1e-3 runs through at every corner with the codes of 5e-5 and
-* valid_ns within 0.12 ns of it; the stall at ff_hot that once needed 5e-5 came with the logic
-* on kit transistors and a 0.25 ns step.
+* reltol 2e-4 gives the figures of 5e-5 at all four corners. 5e-4 and 1e-3 also run through,
+* but move valid_ns by up to 0.11 ns and input_max_v by up to 1.4 mV.
 .option method=gear reltol=2e-4 noopiter rshunt=1e12
 .csparam supply={vdd}
 .csparam first_code={first}
@@ -54,6 +53,8 @@ rhit hit_source hit 1k
 .param clock_to_stage={vdd < 1.14 ? 0.32n : vdd > 1.26 ? 0.15n : 0.22n}
 .model control_logic d_cosim simulation="ivlng" sim_args=["../build/adc_ctrl/adc_ctrl.vvp"]
 + delay={clock_to_stage}
+* The bridge takes a crossing at the first time point past it, so valid_ns carries up to one
+* step at the clock edge, under 0.1 ns here.
 .model control_input adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model control_output dac_bridge out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n
 acontrol_input [clock reset_n hit col_p4 col_p3 col_p2 col_p1 col_n4 col_n3 col_n2 col_n1 col_s3 col_s2 col_s1]

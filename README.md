@@ -82,7 +82,7 @@ On a fresh machine, the first command installs what the project uses, builds eve
     bash .ci/run
     make sim
 
-`.ci/run` took 55.6 minutes on 8 cores in the run above (3230 s for the converter's spec rows), over the 30-minute aim: the transistor benches run at four corners on extracted cells, and the eight-hit bench is the longest.
+`.ci/run` on a clean clone of commit 6546975 with an empty HOME (2026-12-24, 8 cores, exit 0, the same 27 of 29 items met) printed 42.8 minutes of wall time and 210.2 core-minutes (12,524 s user, 90 s sys), against the aim of 180 core-minutes and 35 minutes. The run before the cost work took 55.6 minutes and about 438 core-minutes. The control logic now runs in Icarus inside the hits bench, and the converter decks take a 5 ns step limit. The stage mismatch deck and the model bench have not been made cheaper yet.
 
 `make` builds the cell netlists with xschem and the control logic with Yosys onto the kit's cells, `make sim` runs the eight-hit whole-converter transient at typical and prints the codes, and `make check` runs the unit tests and then `signoff run` on every configuration in signoff/. `make logic-bench` runs the cocotb bench of adc_ctrl against the model and its Icarus reset test, and `make flow` takes adc_ctrl through the stock OpenROAD flow for ihp-sg13g2 (flow/run.py, work under build/flow).
 
