@@ -17,13 +17,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 import points  # noqa: E402
-import stage_mismatch_deck  # noqa: E402
 from model import pixel_adc_model as model  # noqa: E402
 
 BENCHES = ROOT / "benches"
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted", re.M)
 
-COPIES = 32
 DRAWS = 200
 SEED = 1
 WORKERS = 2
@@ -286,10 +284,8 @@ def deck_text(path, header, netlist, **params):
 
 
 def decks(folder, header, netlist, sampled):
-    """Every deck of the run, by name."""
-    template = folder / "stage_mismatch_model.sp"
-    template.write_text(stage_mismatch_deck.deck(COPIES if sampled else 1, model=True))
-    texts = {"stage": deck_text(template, header, netlist)}
+    """Every deck of the run, by name; the stage deck is stage_mismatch's without its ramp."""
+    texts = {"stage": deck_text(BENCHES / "stage_mismatch.sp", header, netlist, margins=0)}
     for name in ("decision", "copier", "noise"):
         texts[name] = deck_text(BENCHES / f"model_{name}.sp", header, netlist)
     if not sampled:
