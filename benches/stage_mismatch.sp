@@ -9,7 +9,9 @@
 .param vdd=1.2
 .option method=gear reltol=1e-4 noopiter rshunt=1e12
 .csparam supply={vdd}
-.csparam copies=32
+* copies=1 keeps copy 1 alone: the model bench's run without samples, where every copy is the same
+.param copies=32
+.csparam copies={copies}
 * margins=0 leaves out the detector ramp: the model bench reads only the copy lines
 .param margins=1
 .csparam margins={margins}
@@ -25,6 +27,7 @@ vforce force 0 pwl(0 0 1u {vdd})
 vmiddle middle 0 {vdd/2}
 
 xcopy1 vdd drawn steer steerbar release force middle stage_copy
+.if (copies > 1)
 xcopy2 vdd drawn steer steerbar release force middle stage_copy
 xcopy3 vdd drawn steer steerbar release force middle stage_copy
 xcopy4 vdd drawn steer steerbar release force middle stage_copy
@@ -56,9 +59,14 @@ xcopy29 vdd drawn steer steerbar release force middle stage_copy
 xcopy30 vdd drawn steer steerbar release force middle stage_copy
 xcopy31 vdd drawn steer steerbar release force middle stage_copy
 xcopy32 vdd drawn steer steerbar release force middle stage_copy
+.endif
 
 .control
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
+set copy_list = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 )
+if copies < 1.5
+  set copy_list = ( 1 )
+end
+foreach k $copy_list
   save v.xcopy{$k}.vx#branch v.xcopy{$k}.vres#branch v.xcopy{$k}.vhalf#branch xcopy{$k}.xdetector.y xcopy{$k}.xdetector.yl xcopy{$k}.xdetector.yhb
 end
 
@@ -66,17 +74,18 @@ end
 * and 10 are -0.25, 0, 0.2 and 0.25 uA; trips at zero input
 dc vdrawn -0.25 0.25 0.05
 set open_plot = $curplot
-let below = vector(copies)
-let zero = vector(copies)
-let above = vector(copies)
-let res_below = vector(copies)
-let res_zero = vector(copies)
-let res_above = vector(copies)
-let half = vector(copies)
-let drawn = vector(copies)
-let res_drawn = vector(copies)
-let trips = vector(copies)
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
+* 32 places each, as ngspice can't index a vector of one; copy 1 alone uses the first
+let below = vector(32)
+let zero = vector(32)
+let above = vector(32)
+let res_below = vector(32)
+let res_zero = vector(32)
+let res_above = vector(32)
+let half = vector(32)
+let drawn = vector(32)
+let res_drawn = vector(32)
+let trips = vector(32)
+foreach k $copy_list
   let below[$k - 1] = i(v.xcopy{$k}.vx)[0]
   let zero[$k - 1] = i(v.xcopy{$k}.vx)[5]
   let drawn[$k - 1] = i(v.xcopy{$k}.vx)[9]
@@ -93,8 +102,8 @@ end
 alter vsteer dc = $&supply
 alter vsteerbar dc = 0
 op
-let res_steered = vector(copies)
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
+let res_steered = vector(32)
+foreach k $copy_list
   let res_steered[$k - 1] = i(v.xcopy{$k}.vres)
 end
 
@@ -109,7 +118,7 @@ let res_above = {$open_plot}.res_above
 let half = {$open_plot}.half
 let drawn = {$open_plot}.drawn
 let res_drawn = {$open_plot}.res_drawn
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
+foreach k $copy_list
   let c1 = below[$k - 1]
   let c2 = zero[$k - 1]
   let c3 = above[$k - 1]
@@ -122,54 +131,56 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 2
 end
 echo "copies_listed = $&copies"
 
-* decision point where the x current crosses zero, gain and Iref step of the
-* residue, from zero and 0.2 uA drawn
-let slope = (drawn - zero) / 0.2u
-let points = -zero / slope
-let gain = (res_drawn - res_zero) / 0.2u
-let step = res_steered - res_zero
-let offset_mean_na = mean(points) * 1e9
-let offset_sigma_na = sqrt(mean((points - mean(points))^2)) * 1e9
-let gain_mean = mean(gain)
-let gain_sigma_pct = sqrt(mean((gain - mean(gain))^2)) / abs(mean(gain)) * 100
-let step_mean_na = mean(step) * 1e9
-let step_sigma_pct = sqrt(mean((step - mean(step))^2)) / abs(mean(step)) * 100
-let half_mean_na = mean(half) * 1e9
-let half_sigma_pct = sqrt(mean((half - mean(half))^2)) / abs(mean(half)) * 100
-print offset_mean_na offset_sigma_na gain_mean gain_sigma_pct step_mean_na step_sigma_pct half_mean_na half_sigma_pct
+if copies > 1.5
+  * decision point where the x current crosses zero, gain and Iref step of the
+  * residue, from zero and 0.2 uA drawn
+  let slope = (drawn - zero) / 0.2u
+  let points = -zero / slope
+  let gain = (res_drawn - res_zero) / 0.2u
+  let step = res_steered - res_zero
+  let offset_mean_na = mean(points) * 1e9
+  let offset_sigma_na = sqrt(mean((points - mean(points))^2)) * 1e9
+  let gain_mean = mean(gain)
+  let gain_sigma_pct = sqrt(mean((gain - mean(gain))^2)) / abs(mean(gain)) * 100
+  let step_mean_na = mean(step) * 1e9
+  let step_sigma_pct = sqrt(mean((step - mean(step))^2)) / abs(mean(step)) * 100
+  let half_mean_na = mean(half) * 1e9
+  let half_sigma_pct = sqrt(mean((half - mean(half))^2)) / abs(mean(half)) * 100
+  print offset_mean_na offset_sigma_na gain_mean gain_sigma_pct step_mean_na step_sigma_pct half_mean_na half_sigma_pct
 
-if margins = 1
-  * detector thresholds: released, y forced to the ramp, Iref back to the dump
-  alter vsteer dc = 0
-  alter vsteerbar dc = $&supply
-  alter vrelease dc = $&supply
-  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
-    alter r.xcopy{$k}.rforce = 1
-    alter r.xcopy{$k}.rforcex = 1
+  if margins = 1
+    * detector thresholds: released, y forced to the ramp, Iref back to the dump
+    alter vsteer dc = 0
+    alter vsteerbar dc = $&supply
+    alter vrelease dc = $&supply
+    foreach k $copy_list
+      alter r.xcopy{$k}.rforce = 1
+      alter r.xcopy{$k}.rforcex = 1
+    end
+    * 5 ns steps move the least margin by 0.14 mV from 2 ns at tt; 10 ns by 0.29 mV
+    tran 5n 1u
+    let threshold = 0.5 * supply
+    let trips = {$open_plot}.trips
+    let lows = vector(copies)
+    let highs = vector(copies)
+    foreach k $copy_list
+      meas tran low_at when v(xcopy{$k}.xdetector.yl)=threshold fall=1
+      meas tran high_at when v(xcopy{$k}.xdetector.yhb)=threshold fall=1
+      let lows[$k - 1] = low_at / 1u * supply
+      let highs[$k - 1] = high_at / 1u * supply
+    end
+    let low_margins = (trips - lows) * 1000
+    let high_margins = (highs - trips) * 1000
+    let low_margin_mean_mv = mean(low_margins)
+    let low_margin_sigma_mv = sqrt(mean((low_margins - mean(low_margins))^2))
+    let high_margin_mean_mv = mean(high_margins)
+    let high_margin_sigma_mv = sqrt(mean((high_margins - mean(high_margins))^2))
+    let detector_margin_mv = vecmin(low_margins)
+    if vecmin(high_margins) < detector_margin_mv
+      let detector_margin_mv = vecmin(high_margins)
+    end
+    print low_margin_mean_mv low_margin_sigma_mv high_margin_mean_mv high_margin_sigma_mv detector_margin_mv
   end
-  * 5 ns steps move the least margin by 0.14 mV from 2 ns at tt; 10 ns by 0.29 mV
-  tran 5n 1u
-  let threshold = 0.5 * supply
-  let trips = {$open_plot}.trips
-  let lows = vector(copies)
-  let highs = vector(copies)
-  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
-    meas tran low_at when v(xcopy{$k}.xdetector.yl)=threshold fall=1
-    meas tran high_at when v(xcopy{$k}.xdetector.yhb)=threshold fall=1
-    let lows[$k - 1] = low_at / 1u * supply
-    let highs[$k - 1] = high_at / 1u * supply
-  end
-  let low_margins = (trips - lows) * 1000
-  let high_margins = (highs - trips) * 1000
-  let low_margin_mean_mv = mean(low_margins)
-  let low_margin_sigma_mv = sqrt(mean((low_margins - mean(low_margins))^2))
-  let high_margin_mean_mv = mean(high_margins)
-  let high_margin_sigma_mv = sqrt(mean((high_margins - mean(high_margins))^2))
-  let detector_margin_mv = vecmin(low_margins)
-  if vecmin(high_margins) < detector_margin_mv
-    let detector_margin_mv = vecmin(high_margins)
-  end
-  print low_margin_mean_mv low_margin_sigma_mv high_margin_mean_mv high_margin_sigma_mv detector_margin_mv
 end
 .endc
 .end

@@ -10,7 +10,9 @@
 .include harness.spice
 
 .param vdd=1.2
-.option method=gear reltol=1e-4 noopiter rshunt=1e12
+* trtol 14, twice the default, reads the same codes at every corner at about 80 % of
+* the cost. It moves completion times by up to 5 ns, so settle keeps the default.
+.option method=gear reltol=1e-4 noopiter rshunt=1e12 trtol=14
 .csparam supply={vdd}
 * only=K runs point K of the loop alone (scripts/points.py)
 .param only=-1

@@ -285,7 +285,9 @@ def deck_text(path, header, netlist, **params):
 
 def decks(folder, header, netlist, sampled):
     """Every deck of the run, by name; the stage deck is stage_mismatch's without its ramp."""
-    texts = {"stage": deck_text(BENCHES / "stage_mismatch.sp", header, netlist, margins=0)}
+    # without samples every copy is the same, so copy 1 stands alone
+    texts = {"stage": deck_text(BENCHES / "stage_mismatch.sp", header, netlist, margins=0,
+                                copies=32 if sampled else 1)}
     for name in ("decision", "copier", "noise"):
         texts[name] = deck_text(BENCHES / f"model_{name}.sp", header, netlist)
     if not sampled:
