@@ -11,10 +11,10 @@
 .include harness.spice
 
 .param vdd=1.2
-* reltol 1e-3 runs through at all four corners with the codes and edges of 2e-4, valid_ns
-* within 0.12 ns (about one step at the clock edge) and input_max_v within 1.2 mV, at 60 %
-* of its cost.
-.option method=gear reltol=1e-3 noopiter rshunt=1e12
+* reltol 2e-4 gives the figures of 5e-5 at all four corners. 1e-3 runs the eight hits through
+* at 60 % of the cost, but stopped with "Timestep too small" at 327 ns on the pair (8, 12) with
+* the first input one LSB high, which 2e-4 runs through.
+.option method=gear reltol=2e-4 noopiter rshunt=1e12
 .csparam supply={vdd}
 .csparam first_code={first}
 .csparam second_code={second}

@@ -12,9 +12,11 @@
 .param vdd=1.2
 .option method=gear reltol=1e-4 noopiter rshunt=1e12
 .csparam supply={vdd}
-* only=K runs point K of the loop alone (scripts/points.py)
+* only=K and every=N run the points K, K+N, K+2N ... of the loop alone (scripts/points.py)
 .param only=-1
 .csparam only={only}
+.param every=1000
+.csparam every={every}
 
 vsupply vdd 0 {vdd}
 ireference vdd iref 1u
@@ -59,7 +61,7 @@ end
 let index = -1
 foreach point $points
   let index = index + 1
-  if (only > -0.5) * (abs(index - only) > 0.5)
+  if (only > -0.5) * (abs(index % every - only) > 0.5)
     continue
   end
   let amps = $point * 62.5n

@@ -14,68 +14,84 @@
 * the cost. It moves completion times by up to 5 ns, so settle keeps the default.
 .option method=gear reltol=1e-4 noopiter rshunt=1e12 trtol=14
 .csparam supply={vdd}
-* only=K runs point K of the loop alone (scripts/points.py)
+* only=K and every=N run the points K, K+N, K+2N ... of the loop alone (scripts/points.py)
 .param only=-1
 .csparam only={only}
+.param every=1000
+.csparam every={every}
 
 
 * The supply steps up 50 mV as stages 1 and 3 are released and back down as
 * stages 2 and 4 are, each 2 ns after that stage's own release edge, so every
-* comparator decides on a moving supply. A first run without steps, stopped once
-* stage 4 is released, finds the release edges.
+* comparator decides on a moving supply. The run stops at each release edge,
+* adds the next step to the supply's PWL and resumes.
 vsupply vdd 0 pwl(0 {vdd} 1u {vdd})
 ireference vdd iref 1u
 .param current=31.25n hold_at=100n strobe_at=900n
 .include held_converter.spice
 
 .control
-save v(col_p1) v(col_p2) v(col_p3) v(col_p4) v(col_n1) v(col_n2) v(col_n3) v(col_n4) v(col_s1) v(col_s2) v(col_s3)
-save xdut.xstage1.go xdut.xstage2.go xdut.xstage3.go xdut.xstage4.go
 shell rm -f levels.txt
 let half = 0.5*supply
 
 let index = -1
 foreach expected 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let index = index + 1
-  if (only > -0.5) * (abs(index - only) > 0.5)
+  if (only > -0.5) * (abs(index % every - only) > 0.5)
     continue
   end
   let point = $expected + 0.5
   let amps = point * 62.5n
   set point = "$&point"
 
+  * 'delete all' takes the saves with the stops, so they are given again
+  delete all
+  save v(col_p1) v(col_p2) v(col_p3) v(col_p4) v(col_n1) v(col_n2) v(col_n3) v(col_n4) v(col_s1) v(col_s2) v(col_s3)
+  save xdut.xstage1.go xdut.xstage2.go xdut.xstage3.go xdut.xstage4.go
+
   * The current and the steps are set by alter, so the deck is not read again.
   alter @i.xfront.isignal[dc] = $&amps
-
-  * release edges, no step
   alter @vsupply[pwl] = [ 0 $&supply 1u $&supply ]
-  stop when v(xdut.xstage4.go) > $&half
-  tran 5n 960n
-  delete all
-  let edge = 1
-  meas tran edge when v(xdut.xstage1.go)=half rise=1
-  let step1 = edge + 2n
-  let edge = 1
-  meas tran edge when v(xdut.xstage2.go)=half rise=1
-  let step2 = edge + 2n
-  let edge = 1
-  meas tran edge when v(xdut.xstage3.go)=half rise=1
-  let step3 = edge + 2n
-  let edge = 1
-  meas tran edge when v(xdut.xstage4.go)=half rise=1
-  let step4 = edge + 2n
-  if step4 > 0.5
-    echo "point $point: a stage was never released, so the step can't be placed"
+  set corners = ( 0 $&supply )
+  let level = supply
+  let missing = 0
+  foreach stage 1 2 3 4
+    if missing = 0
+      if $stage = 1
+        stop when v(xdut.xstage{$stage}.go) > $&half
+        tran 5n 960n
+      else
+        * the running tran keeps its saves
+        delete all
+        stop when v(xdut.xstage{$stage}.go) > $&half
+        resume
+      end
+      let edge = 1
+      meas tran edge when v(xdut.xstage{$stage}.go)=half rise=1
+      let stopped = time[length(time) - 1]
+      let step = edge + 2n
+      if edge > 0.5
+        echo "point $point: stage $stage was never released, so its step can't be placed"
+        let missing = 1
+      else
+        if stopped > step
+          echo "Error: point $point stopped at $&stopped s, after stage $stage's step at $&step s"
+        end
+        * up after stages 1 and 3, down after 2 and 4
+        let ramped = step + 1n
+        let next = supply + 0.05 * ($stage % 2)
+        set corners = ( $corners $&step $&level $&ramped $&next )
+        let level = next
+        alter @vsupply[pwl] = [ $corners 1u $&level ]
+      end
+    end
+  end
+  if missing > 0
     echo missing $point $expected >> levels.txt
   else
-    let high = supply + 0.05
-    let up1 = step1 + 1n
-    let down2 = step2 + 1n
-    let up3 = step3 + 1n
-    let down4 = step4 + 1n
-    alter @vsupply[pwl] = [ 0 $&supply $&step1 $&supply $&up1 $&high $&step2 $&high $&down2 $&supply $&step3 $&supply $&up3 $&high $&step4 $&high $&down4 $&supply ]
-    echo "point $point: steps at $&step1 $&step2 $&step3 $&step4 s"
-    tran 5n 960n
+    delete all
+    resume
+    echo "point $point: supply corners $corners"
 
     * latched levels at the end of the run, decoded by scripts/decode.py
     let last = length(time) - 1

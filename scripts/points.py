@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""Run a converter deck one point per ngspice process, side by side, and join its figures.
+"""Run a converter deck's points in a few ngspice processes side by side, and join their figures.
 
-The deck holds `.param only=-1` and skips every point of its loop but number `only`
-when that is set, so each process runs one point from its own operating point.
+The deck holds `.param only=-1` and `.param every=1000`, and when only is set it runs
+only the points K of its loop with K mod every = only. Process P of N gets only=P and
+every=N, so each runs every Nth point, each point from its own operating point; with
+--group 1 each process runs one point.
 """
 
 import argparse
@@ -20,6 +22,7 @@ import decode  # noqa: E402
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 RULES = {"sum": sum, "min": min, "max": max}
 ONLY = ".param only=-1"
+EVERY = ".param every=1000"
 
 
 def deck_text(deck, header, netlist):
@@ -100,17 +103,17 @@ def join(parts, rules):
     return joined
 
 
-def run(index, text, folder, may_fail, rules):
-    work = folder / f"point_{index}"
+def run(index, processes, text, folder, may_fail, rules):
+    work = folder / f"points_{index}"
     work.mkdir(parents=True, exist_ok=True)
     deck = work / "run.sp"
-    deck.write_text(text.replace(ONLY, f".param only={index}", 1))
+    deck.write_text(text.replace(ONLY, f".param only={index}", 1).replace(EVERY, f".param every={processes}", 1))
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=work)
     log = done.stdout + done.stderr
     (work / "run.log").write_text(log)
     errors = failures(log, may_fail)
     if done.returncode != 0 or errors:
-        raise RuntimeError(f"ngspice failed at point {index}: {errors[:2]}; see {work / 'run.log'}")
+        raise RuntimeError(f"ngspice failed in process {index}: {errors[:2]}; see {work / 'run.log'}")
     levels = work / "levels.txt"
     return figures(log, rules), levels.read_text() if levels.exists() else ""
 
@@ -120,6 +123,8 @@ def main():
     parser.add_argument("deck", type=Path)
     parser.add_argument("--count", type=int, required=True, help="points in the deck's loop")
     parser.add_argument("--count-when", nargs="*", default=[], help="NAME=VALUE:N, a shorter loop for that parameter")
+    parser.add_argument("--group", type=int, default=1, help="points in one ngspice process, which reads the deck once")
+    parser.add_argument("--group-when", nargs="*", default=[], help="NAME=VALUE:N, another group for that parameter")
     parser.add_argument("--join", nargs="*", default=[], help="figure=sum|min|max")
     parser.add_argument("--may-fail", nargs="*", default=[], help="measures that may fail")
     parser.add_argument("--decode", action="store_true", help="decode the joined levels.txt")
@@ -131,17 +136,26 @@ def main():
     header = os.environ.get("SIGNOFF_HEADER")
     text = deck_text(arguments.deck.resolve(), header, os.environ.get("SIGNOFF_NETLIST"))
     count = point_count(text, header, arguments.count, arguments.count_when)
-    if ONLY not in text:
-        raise ValueError(f"{arguments.deck} has no '{ONLY}' line")
+    group = point_count(text, header, arguments.group, arguments.group_when)
+    for line in (ONLY, EVERY):
+        if line not in text:
+            raise ValueError(f"{arguments.deck} has no '{line}' line")
+    if group < 1:
+        raise ValueError(f"a group of {group} points")
+    processes = -(-count // group)
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / arguments.deck.stem)).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     with concurrent.futures.ThreadPoolExecutor(arguments.workers) as pool:
-        results = list(pool.map(lambda index: run(index, text, folder, set(arguments.may_fail), rules),
-                                range(count)))
+        results = list(pool.map(lambda index: run(index, processes, text, folder, set(arguments.may_fail), rules),
+                                range(processes)))
     for name, value in join([figure for figure, _ in results], rules).items():
         print(f"{name} = {value:g}")
     if arguments.decode:
         levels = "".join(text for _, text in results)
+        # every point writes one line, so a point that a process left out is caught here
+        written = len([line for line in levels.splitlines() if line.strip()])
+        if written != count:
+            raise RuntimeError(f"{written} conversions written of {count}")
         (folder / "levels.txt").write_text(levels)
         sys.argv = ["decode.py", str(folder / "levels.txt")]
         decode.main()
