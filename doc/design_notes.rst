@@ -580,43 +580,73 @@ Sign-off cost
 A fresh sign-off of the design before this work used 438 core-minutes, more
 than a 2-core machine can run in CI's 120 minutes. Each bench below was made
 cheaper without dropping a case, a corner or a row. Core-seconds are user plus
-sys of ``signoff sim`` on 2026-12-24, 8 cores shared with other runs.
+sys of ``signoff sim`` at tt on 2026-12-24, 8 cores; "before" is the bench
+before this work, "after" the bench of commit 456e002, run with at most two
+other benches alongside.
 
-============  ==================================================  ==========  ==========
-Bench         Change                                              Before (s)  After (s)
-============  ==================================================  ==========  ==========
-hits          adc_ctrl's gate netlist in Icarus through d_cosim;   2895 (tt)   332 (tt)
-              no 0.25 ns step, reltol 1e-3
-dc_codes      5 ns step limit in place of 1 ns; input set by       388 (tt)    1130 (4
-              alter, so the deck is not read again                             corners)
-settle        the same at the 16 centres; the near points keep      732 (tt)    2219 (4
-              1 ns and the reload                                              corners)
-supply_step   first run stopped at stage 4's release; input and    721 (tt)    472 (tt)
-              steps set by alter, no reload; 5 ns step
-late_decision 5 ns step, alter                                     451 (tt)    292 (tt)
-startup       10 ns step limit in place of 2 ns                    56 (tt)     28 (tt)
-============  ==================================================  ==========  ==========
+==============  ====================================================  ==========  =========
+Bench           Change                                                Before (s)  After (s)
+==============  ====================================================  ==========  =========
+hits            adc_ctrl's gate netlist in Icarus through d_cosim;    2895        604
+                no 0.25 ns step; reltol 2e-4 in place of 5e-5
+dc_codes        5 ns step limit in place of 1 ns; input set by        388         260
+                alter, so the deck is not read again; trtol 14;
+                four points per ngspice process
+settle          the same at the 16 centres, without trtol; the near   732         614
+                points keep 1 ns and the reload, one per process
+supply_step     one run a point, stopped at each release edge to      721         235
+                add that stage's step, in place of a run to find
+                the edges and a second with the steps; alter; 5 ns
+                step; trtol 14; four points per process
+late_decision   5 ns step, alter                                      451         280
+startup         10 ns step limit in place of 2 ns                     56          36
+stage_mismatch  two samples: a hand-written deck of 32 instances of   1102        495
+                one copy subcircuit in place of a generated deck;
+                one DC sweep and one operating point in place of
+                four reloads and operating points; trips read from
+                the sweep; 5 ns step on the ramp; only read nodes
+                saved
+model           two samples and the run without: its stage deck is    375         391
+                stage_mismatch's without the ramp; copy 1 alone in
+                the run without samples
+==============  ====================================================  ==========  =========
 
-Figures at the worst corner, before (CI run of bfd4803) and after:
+Figures at the worst corner, before (CI run of 6546975, or of bfd4803 where
+it says so) and after (the runs of 456e002 above, and its CI run):
 
-* hits: 0 errors at every corner, pixel_toggles 0; valid_ns 955.87 ns at
-  ss_cold before, 955.94 ns at ss_cold and 955.99 ns at ss_hot after. The
-  0.12 ns is the flop's clock-to-Q, now a bridge delay plus the flop's two
-  output inverters on transistors, against the whole cell before.
+* hits: unchanged since 6546975. 0 errors and 0 pixel-side edges at every
+  corner; valid_ns 955.87 ns at ss_cold in the CI run of bfd4803 (the logic
+  on kit transistors), 955.88 ns at ss_hot in that of 6546975 (the logic in
+  Icarus, its flops' last two inverters on transistors).
 * dc_codes: 0 errors at every corner, before and after.
-* settle: margin 152.69 ns before and 152.98 ns after at ss_cold (the 1 ns
-  step bounded the edge time before), 0 extra edges; detector clearance at the
-  near points unchanged (119.97, 79.14, -98.45 and 40.55 mV at tt, ss_cold,
-  ss_hot and ff_hot).
-* supply_step: 0 errors at tt, ss_cold and ss_hot; the steps land within
-  0.2 ns of the 1 ns runs' release edges.
-* late_decision at tt: 8 and 7 before and after. The bisection ends at
-  500.176 and 497.070 nA (decisions 628.6 and 644.9 ns after hold) before, and
-  at 500.352 and 497.246 nA (622.8 and 647.4 ns) after. Near 650 ns the
-  decision time moves by tens of ns per 0.1 nA, so a change of the step moves
-  the bisection's end by three of its 0.06 nA steps.
+* settle: margin 152.69 ns at ss_cold in the CI run of bfd4803 (1 ns step),
+  152.98 ns before and after; 213.50, 261.95 and 286.41 ns at ss_hot, tt and
+  ff_hot, before and after; 0 extra edges; detector clearance at the near
+  points unchanged (119.97, 79.14, -98.45 and 40.55 mV at tt, ss_cold, ss_hot
+  and ff_hot).
+* supply_step: 0 errors at tt, ss_cold and ss_hot, before and after. Each
+  step now follows its stage's release edge in the stepped run itself; at the
+  code 5 centre at tt the edges of stages 2 to 4 come 1.3, 2.4 and 1.8 ns
+  later than in a run without steps, where the two-run bench placed them.
+* late_decision at tt: 8 and 7. The bisection ends at 500.176 and 497.070 nA
+  (decisions 628.6 and 644.9 ns after hold) in the CI run of bfd4803, and at
+  500.352 and 497.246 nA (622.8 and 647.4 ns) with the 5 ns step, before and
+  after the points change. Near 650 ns the decision time moves by tens of ns
+  per 0.1 nA, so a change of the step moves the bisection's end by three of
+  its 0.06 nA steps.
 * startup: bias lines settled 3207 ns after the ramp before and 3205 ns after
   at tt, correct code.
+* stage_mismatch at tt: the same draws before and after, decision point sigma
+  5.1838 to 8.6877 nA, gain 0.48124 to 0.50017 %, half reference 0.38809 to
+  0.38989 %; least detector margin 62.135 to 65.807 mV before and 61.995 to
+  65.616 mV after, the 5 ns step's 0.14 and 0.19 mV (at 10 ns it was 0.29 mV).
+  At ss_cold (CI runs of bfd4803 and 456e002): decision point sigma 9.0423 nA,
+  gain 0.51804 % and half reference 0.41669 % before and after; least
+  detector margin 24.985 mV before and 25.109 mV after.
+* model: at tt DNL 0.3081 to 0.3519, INL 0.3958 to 0.4503 and agreement
+  0.0193 LSB, before and after; in the CI runs of bfd4803 and 456e002 every
+  corner and sample reads the same, worst DNL 0.3811 and INL 0.4998 LSB at
+  ss_cold sample 2.
 
 Near a transition the step changes the answer
   With a 5 ns step at the near points, the ff_hot clearance at 7.9375 LSB went
@@ -627,9 +657,37 @@ Near a transition the step changes the answer
   numerically ill-conditioned. The near points keep the 1 ns step and reltol
   1e-4 of the earlier runs, and the converter decks keep reltol 1e-4.
 
-Each changed converter bench was run by hand with its input one LSB high at
-the code 5 centre (a patched copy of the deck): dc_codes, settle and
-supply_step each read 6 for 5 and count one code error.
+Looser settings that were tried and not kept
+  * hits at reltol 1e-3 ran the eight hits through at every corner, with the
+    same codes, valid_ns within 0.12 ns and at 60 % of the cost, but the pair
+    (8, 12) with the first input one LSB high stopped at 327 ns with
+    "Timestep too small" at tt, and so did 5e-4 at 326 ns; at 2e-4 it runs
+    through and reads 9.
+  * dc_codes at reltol 1e-3 with trtol 14 read 2.5, 4.5, 6.5 and 12.5 LSB as
+    1, 6, 3 and 11 at tt and missed two centres at ff_hot. With trtol 14 alone
+    it reads every centre right at every corner, and so does supply_step.
+  * settle with trtol 14 moved the completion margin by +4.75 ns at ss_cold
+    (152.98 to 157.73 ns), +2.71 ns at ss_hot and +0.92 ns at tt and ff_hot,
+    so settle keeps the default trtol. At one tt centre, reltol 1e-3 moved
+    the completion by 5.4 ns, 5e-4 by 2.1 ns and trtol 30 by 2.3 ns.
+  * stage_mismatch: a ramp over 0.2 to 0.8 of the supply in 0.6 us saved 5 %,
+    as the cost is in the 64 detector edges; an operating point without
+    noopiter took longer (Newton failed, then gmin stepping); a nested DC
+    sweep for the steered state cost as much as the operating point.
+
+Each changed bench was run by hand on a case that should miss (a patched copy
+of its deck):
+
+* dc_codes, settle and supply_step with the input one LSB high at the code 5
+  centre each read 6 for 5 and count one code error; dc_codes again with four
+  points in one process (1.5, 5.5, 9.5 and 13.5 LSB, 5.5 one LSB high: reads 6,
+  the other three right) and supply_step again in its one-run form.
+* hits: the pair (8, 12) at tt with the first input one LSB high reads 9 for
+  8, code_errors = 1.
+* stage_mismatch: copy 5 given 60 nA more at its input gives a decision point
+  sigma of 12.48 nA against the row's 10 nA.
+* model: the planted fault of the reference bank's half cascode gate is
+  caught by model_agreement in the CI run.
 
 Tool traps
 ----------

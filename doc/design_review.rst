@@ -119,7 +119,8 @@ These rows are numbered S1 to S3, apart from the later rounds.
      - The supply step at 400 ns meets only settled comparators.
      - the supply_step row tests nothing mid-decision
      - ``supply_step`` now steps the supply 50 mV up or down 2 ns after each
-       stage's own release edge, found in a first run without steps.
+       stage's own release edge; the run stops at each edge and adds that
+       stage's step.
      - ``supply_step`` at tt, ss_cold and ss_hot.
 
 

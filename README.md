@@ -82,7 +82,27 @@ On a fresh machine, the first command installs what the project uses, builds eve
     bash .ci/run
     make sim
 
-`.ci/run` on a clean clone of commit 6546975 with an empty HOME (2026-12-24, 8 cores, exit 0, the same 27 of 29 items met) printed 42.8 minutes of wall time and 210.2 core-minutes (12,524 s user, 90 s sys), against the aim of 180 core-minutes and 35 minutes. The run before the cost work took 55.6 minutes and about 438 core-minutes. The control logic now runs in Icarus inside the hits bench, and the converter decks take a 5 ns step limit. The stage mismatch deck and the model bench have not been made cheaper yet.
+`.ci/run` on a clean clone of commit 456e002 with an empty HOME (2026-12-24, 8 cores, exit 0, the same 27 of 29 items met, faults 3 of 3 caught) printed 28.0 minutes of wall time and 184.9 core-minutes (11,044 s user, 48 s sys): within the 35 minutes, but 4.9 core-minutes over the aim of 180, so a 2-core machine would take about 93 minutes. The run before the cost work took 55.6 minutes and about 438 core-minutes, and that of 6546975 42.8 minutes and 210.2 core-minutes. The changes and their figures before and after are in the design notes (Sign-off cost).
+
+Cost of each bench at tt, user plus sys of `signoff sim signoff/pixel_adc.toml BENCH --corner tt` on commit 456e002 (2026-12-24, at most three benches side by side; hits, flow and the benches below them on 3e5655a, whose benches are the same), and the runs that the sign-off makes of it:
+
+| Bench | Core-seconds at tt | Runs in the sign-off |
+|---|---|---|
+| settle | 614 | 4 corners, centres and near points |
+| hits | 604 | 4 corners |
+| supply_step | 235 | tt, ss_cold, ss_hot |
+| dc_codes | 260 | 4 corners |
+| model | 391 (2 samples and the run without) | 4 corners with 2 samples each, and tt without |
+| stage_mismatch | 495 (2 samples) | tt and ss_cold, 2 samples each |
+| late_decision | 280 | tt |
+| flow | 75 | once |
+| startup | 36 | 4 corners |
+| comparator_loop | 34 | 4 corners |
+| power | 30 | tt |
+| refbank_loop | 8 | 4 corners |
+| noise | 7 | 4 corners |
+| headroom | 6 | 4 corners |
+| logic | 3 | once |
 
 `make` builds the cell netlists with xschem and the control logic with Yosys onto the kit's cells, `make sim` runs the eight-hit whole-converter transient at typical and prints the codes, and `make check` runs the unit tests and then `signoff run` on every configuration in signoff/. `make logic-bench` runs the cocotb bench of adc_ctrl against the model and its Icarus reset test, and `make flow` takes adc_ctrl through the stock OpenROAD flow for ihp-sg13g2 (flow/run.py, work under build/flow).
 
