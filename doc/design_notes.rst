@@ -679,9 +679,12 @@ Each changed bench was run by hand on a case that should miss (a patched copy
 of its deck):
 
 * dc_codes, settle and supply_step with the input one LSB high at the code 5
-  centre each read 6 for 5 and count one code error; dc_codes again with four
-  points in one process (1.5, 5.5, 9.5 and 13.5 LSB, 5.5 one LSB high: reads 6,
-  the other three right) and supply_step again in its one-run form.
+  centre each read 6 for 5 and count one code error; dc_codes and settle
+  again with four points in one process (1.5, 5.5, 9.5 and 13.5 LSB, 5.5 one
+  LSB high: reads 6, the other three right) and supply_step again in its
+  one-run form.
+* late_decision, with its new point selection: the side above 500 nA with the
+  kept input one LSB high reads 9 for 8, code_errors = 1.
 * hits: the pair (8, 12) at tt with the first input one LSB high reads 9 for
   8, code_errors = 1.
 * stage_mismatch: copy 5 given 60 nA more at its input gives a decision point
@@ -706,3 +709,18 @@ Tool traps
   gives them per finger count with the kit's formulas.
 * Icarus needs rst_n to start high or unknown, or a reset held low from
   time zero makes no edge.
+* In ngspice's control language ``xstage$stage.go`` reads a variable named
+  ``stage.go``: the first one-run supply_step deck measured ``v(xdut.xstage)``
+  and reported every stage unreleased. Names are written
+  ``xstage{$stage}.go``.
+* ``delete all`` takes the saves with the stops. The two-run supply_step
+  deck called it after its first run, so its stepped run saved every node;
+  the first one-run deck called it before its first run and lost the go
+  nodes. The deck now gives its saves again at each point; a running
+  transient keeps the saves it started with.
+* ngspice can't index a vector of one element ("indexing a scalar"), so the
+  stage_mismatch deck keeps 32 places even for copy 1 alone.
+* A ``.control`` section in an included file ran a ``foreach`` over a list
+  variable set in the deck's own section zero times, so the stage_mismatch
+  and model runs share one deck and its parameters rather than an included
+  control section.
