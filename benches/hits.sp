@@ -34,10 +34,13 @@ rreference vdd iref 1g
 xfront iin 0 front front_end current=0
 isignal front iin pwl(0 {(first+0.5)*lsb} {h1+step} {(first+0.5)*lsb} {h1+step+1n} {(second+0.5)*lsb})
 
-* clock, reset and hit, 1 ns edges through 1 kOhm, the clock along its column line
-vclock clock_source 0 pulse(0 {vdd} 19.5n 1n 1n 19n 40n)
-rclock clock_source clock_near 1k
-xclock_line clock_near clock 0 column_line
+* Clock: ideal 1 ns edges straight into the logic's bridge; no charge on the node
+* to hold the step down. Two half-swing sources in series, so each half-supply
+* crossing is a breakpoint and the bridge takes it on time. Crossing at 20.25 ns,
+* where the 1 kOhm driver, the column line and the cells' 47 fF put it (20.26 ns).
+vclock_low clock_half 0 pulse(0 {vdd/2} 19.75n 0.5n 0.5n 20n 40n)
+vclock_high clock clock_half pulse(0 {vdd/2} 20.25n 0.5n 0.5n 19n 40n)
+* reset and hit, 1 ns edges through 1 kOhm
 vreset reset_source 0 pwl(0 0 60n 0 61n {vdd})
 rreset reset_source reset_n 1k
 vhit hit_source 0 pwl(0 0
@@ -54,8 +57,7 @@ rhit hit_source hit 1k
 .param clock_to_stage={vdd < 1.14 ? 0.32n : vdd > 1.26 ? 0.15n : 0.22n}
 .model control_logic d_cosim simulation="ivlng" sim_args=["../build/adc_ctrl/adc_ctrl.vvp"]
 + delay={clock_to_stage}
-* The bridge takes a crossing at the first time point past it, so valid_ns carries up to one
-* step at the clock edge, under 0.1 ns here.
+* The bridge takes a crossing at the first time point past it.
 .model control_input adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model control_output dac_bridge out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n
 acontrol_input [clock reset_n hit col_p4 col_p3 col_p2 col_p1 col_n4 col_n3 col_n2 col_n1 col_s3 col_s2 col_s1]
@@ -85,7 +87,6 @@ xvalid_stage valid_inverted valid_stage vlogic 0 sg13g2_inv_1
 xvalid_drive data_valid valid_inverted vlogic 0 sg13g2_inv_1
 
 * input pins of the netlist's cells, typical Liberty
-cpins_clock clock 0 47.1f
 cpins_reset reset_n 0 88.7f
 cpins_hit hit 0 2.77f
 cpins_p4 col_p4 0 3.02f

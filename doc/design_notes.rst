@@ -611,6 +611,33 @@ model           two samples and the run without: its stage deck is    375       
                 the run without samples
 ==============  ====================================================  ==========  =========
 
+The clock of hits, after 456e002
+  The hits bench's clock ran through 1 kOhm, a column line and the cells' 47 fF
+  into the logic's bridge. Its only job there is to clock the logic in Icarus,
+  yet its 1 ns edges held the whole converter's step down at every one of the
+  61 clock periods: the pair (8, 12) at tt took 9,170 time points and 130 s,
+  and 4,015 points with no analog clock. The clock now goes straight into the
+  bridge as two half-swing pulse sources in series, so that each half-supply
+  crossing is itself a breakpoint; it crosses at 20.25 ns, where the line put
+  it (20.26 ns). One pulse of full swing crossed 0.08 to 0.16 ns late, the step
+  after its corner; a clock from an XSPICE d_osc stopped with "time reversal"
+  in the Icarus shim. Four corners on 2026-12-24, one other bench alongside:
+
+  =======  ===========  ===========  ================  ================
+  Corner   Before (s)   After (s)    valid_ns before   valid_ns after
+  =======  ===========  ===========  ================  ================
+  tt       496          304          955.758           955.671
+  ss_cold               312          955.865           955.833
+  ss_hot                356          955.878           955.834
+  ff_hot                345          955.644           955.566
+  =======  ===========  ===========  ================  ================
+
+  valid_ns before is that of the CI run of 456e002. Every hit reads its code
+  at every corner, with 0 pixel-side edges. valid_ns moves by 0.03 to 0.09 ns,
+  the step by which the bridge used to take the clock's crossing late, and now
+  reads the same for every pair at a corner. The pair (8, 12) at tt with its
+  second code expected one high (13) reads 12 and counts code_errors = 1.
+
 Figures at the worst corner, before (CI run of 6546975, or of bfd4803 where
 it says so) and after (the runs of 456e002 above, and its CI run):
 
