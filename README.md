@@ -82,16 +82,16 @@ On a fresh machine, the first command installs what the project uses, builds eve
     bash .ci/run
     make sim
 
-`.ci/run` on a clean clone of commit 456e002 with an empty HOME (2026-12-24, 8 cores, exit 0, the same 27 of 29 items met, faults 3 of 3 caught) printed 28.0 minutes of wall time and 184.9 core-minutes (11,044 s user, 48 s sys): within the 35 minutes, but 4.9 core-minutes over the aim of 180, so a 2-core machine would take about 93 minutes. The run before the cost work took 55.6 minutes and about 438 core-minutes, and that of 6546975 42.8 minutes and 210.2 core-minutes. The changes and their figures before and after are in the design notes (Sign-off cost).
+`.ci/run` on a clean clone of commit b01df92 with an empty HOME (2026-12-24, 8 cores, exit 0, the same 27 of 29 items met, faults 3 of 3 caught) printed 27.2 minutes of wall time and 179.3 core-minutes (10,705 s user, 50 s sys), within the aims of 35 minutes and 180 core-minutes, so a 2-core machine would take about 90 minutes. The run before the cost work took 55.6 minutes and about 438 core-minutes; that of 456e002 took 28.0 minutes and 184.9 core-minutes. The changes and their figures before and after are in the design notes (Sign-off cost).
 
-Cost of each bench at tt, user plus sys of `signoff sim signoff/pixel_adc.toml BENCH --corner tt` on commit 456e002 (2026-12-24, at most three benches side by side; hits, flow and the benches below them on 3e5655a, whose benches are the same), and the runs that the sign-off makes of it:
+Cost of each bench at tt, user plus sys of `signoff sim signoff/pixel_adc.toml BENCH --corner tt` on commit 456e002 (2026-12-24, at most three benches side by side; hits on b01df92, flow and the benches below it on 3e5655a, whose benches are the same), and the runs that the sign-off makes of it:
 
 | Bench | Core-seconds at tt | Runs in the sign-off |
 |---|---|---|
 | settle | 614 | 4 corners, centres and near points |
-| hits | 604 | 4 corners |
 | supply_step | 235 | tt, ss_cold, ss_hot |
 | dc_codes | 260 | 4 corners |
+| hits | 304 | 4 corners |
 | model | 391 (2 samples and the run without) | 4 corners with 2 samples each, and tt without |
 | stage_mismatch | 495 (2 samples) | tt and ss_cold, 2 samples each |
 | late_decision | 280 | tt |
