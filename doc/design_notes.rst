@@ -719,6 +719,52 @@ of its deck):
 * model: the planted fault of the reference bank's half cascode gate is
   caught by model_agreement in the CI run.
 
+Round 4 work
+------------
+
+Timer sources off nb, tried and not kept
+  The release-delay and slow-flag sources (dl3, tl3) sit on nb, and their
+  drains jump at every release and go edge. We tried two ways to keep those
+  edges off nb, on the extracted copier and stage_p with the schematic bank,
+  in ``signoff sim`` runs of settle on 2026-12-24.
+
+  * A timer line nt of its own: a sink unit on nb, cascoded from iref, turned
+    round by a cascoded PMOS mirror into a diode unit, so that nt sits within
+    0.7 mV of nb at ss_hot and ff_hot. A first version fed the diode from a
+    PMOS unit on pb and sat 7 to 11 mV above nb, because the diode runs at a
+    lower drain voltage than a unit on nb. At ss_hot and 11.9375 LSB that first
+    version took nb's movement after stage 1's release from 658 to 198 uV and
+    pb's from 476 to 71 uV. Cost 0.6 uW (power 45.53 uW at tt) and 0.6 degrees
+    of the bank's loop margin at ff_hot (46.9).
+  * The timer sources steered, not switched: a PMOS holds each source's drain
+    at vdd while idle, so the drain no longer jumps at release.
+
+  The near points' clearance got worse at three corners with the timer line:
+
+  =======  =================  =================  ======================
+  Corner   Margin (ns)        Clearance (mV)     Clearance (mV)
+           before / nt line   before / nt line   steered sources
+  =======  =================  =================  ======================
+  tt       261.95 / 280.23    119.97 / -37.04    -88.84
+  ss_cold  152.98 / 169.33    79.14 / -51.96     not run
+  ss_hot   213.50 / 230.10    -98.45 / 60.27     not run
+  ff_hot   286.41 / 296.80    40.55 / -408.93    -365.62
+  =======  =================  =================  ======================
+
+  The cause is not the timers. At ff_hot and 3.9375 LSB stage 2 decides on
+  -7.8 nA at 343 ns, while stage 1's input, the copier's output, still rises
+  by 2 mV between 300 and 890 ns (0.9066 to 0.9087 V, some 25 nA, which
+  stage 2 sees doubled). In the same run pc falls by 6 mV in the 100 ns after
+  hold (0.7135 to 0.7076 V) and comes back slowly, while nb and pb stay within
+  20 uV. Before the change the kicks on nb happened to pull stage 2's input
+  back to the side it had decided, so the row's sign at a near point is set
+  by an input that moves by more than 1/16 LSB after the decision. The timer
+  line also speeds the stages up: its diode sees the timers' own kicks on a
+  few hundred fF, and the last completion comes 10 to 17 ns earlier. Neither
+  change is kept. The input's settling after release (the copier's tail and
+  pc's kick at hold) is what the next fix must remove, with the timers
+  isolated as part of it.
+
 Tool traps
 ----------
 
