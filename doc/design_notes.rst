@@ -739,7 +739,8 @@ Timer sources off nb, tried and not kept
   * The timer sources steered, not switched: a PMOS holds each source's drain
     at vdd while idle, so the drain no longer jumps at release.
 
-  The near points' clearance got worse at three corners with the timer line:
+  The near points' clearance got worse at three corners with the timer line
+  (before: the CI run of b01df92):
 
   =======  =================  =================  ======================
   Corner   Margin (ns)        Clearance (mV)     Clearance (mV)
