@@ -14,6 +14,7 @@ include mk/logicbench.mk
 include mk/flow.mk
 include mk/model.mk
 include mk/plots.mk
+include mk/late.mk
 
 # ngspice start-up file for runs by hand, with the kit's compiled models
 build/spiceinit/.spiceinit:

@@ -179,6 +179,7 @@ Late decisions read as 12 for 8
   which reads 7 (stage 1 slow, later bits its complement). An earlier run
   beside a CI run on the same cores had stopped at signoff's 30-minute
   limit, so the bench now has 60 minutes.
+  The bench has since been reworked (Late decisions timed by stage 1).
 
 Half reference sigma 0.8 %
   The half reference for stage 1 is a PMOS copy of pb, which comes from an
@@ -766,6 +767,89 @@ Timer sources off nb, tried and not kept
   pc's kick at hold) is what the next fix must remove, with the timers
   isolated as part of it.
 
+Late decisions timed by stage 1
+-------------------------------
+
+Round 4's finding 28. The late_decision bench bisected on "stage 1 decided on
+its side by 650 ns after hold", and when no input did, it converted its
+starting point, an easy code 8. The decision time and s1 were printed and
+never judged, and the strobe rose 800 ns after hold.
+
+The bench now bisects each side's input on stage 1's own decision time, first
+into 630 to 670 ns after hold and then into the 40 ns before the strobe (800
+to 840 ns). The strobe is placed as adc_ctrl places it for a hit just before
+a clock edge: it rises 840 ns after hold and the latches close at 880 ns, the
+earliest the logic allows, which leaves a late decision the least time. Each
+run stops at stage 1's decision or at the strobe. A run that lands in its
+window goes on to the end and is converted. If none does, the run with the
+latest decision on the side's own side is converted, and the bench prints
+that time. A side with no decision on its side writes a missing line, which
+the decoder counts as a code error, and a kept decision after the slow-flag
+timer without s1 stops the bench with an error. The starting point is never
+converted.
+
+At tt the bench costs 219 core-seconds against 353 for the bench before
+(user plus sys of ``signoff sim signoff/pixel_adc.toml late_decision
+--corner tt``, both measured on the same day with other simulations on the
+machine). ``make late-records`` runs ss_cold, ss_hot and ff_hot one after
+another and writes build/late/late_records.txt.
+
+Results of ``signoff sim`` at tt and of ``make late-records``, extracted
+copier and stage_p. Decision and timer times are after hold; a time marked
+short is the latest decision the side reached, short of its window.
+
+=======  ====  ======  ==========  ==============  ==========  ==  ====
+Corner   Side  Window  Input (nA)  Decision (ns)   Timer (ns)  s1  Code
+=======  ====  ======  ==========  ==============  ==========  ==  ====
+tt       p     650     500.313     640.6           272.5       1   8
+tt       p     820     500.264     700.3 short     272.5       1   8
+tt       n     650     497.250     648.0           272.5       1   7
+tt       n     820     498.500     810.6           272.5       1   7
+ss_cold  p     650     501.063     645.9           315.8       1   8
+ss_cold  p     820     500.938     725.3 short     315.8       1   8
+ss_cold  n     650     498.813     652.2           315.8       1   7
+ss_cold  n     820     499.500     802.4           315.8       1   7
+ss_hot   p     650     501.125     663.9           273.2       1   8
+ss_hot   p     820     501.125     663.9 short     273.2       1   8
+ss_hot   n     650     498.375     632.8           273.2       1   7
+ss_hot   n     820     499.250     820.2           273.2       1   7
+ff_hot   p     650     501.375     656.7           254.3       1   8
+ff_hot   p     820     501.295     712.3 short     254.3       1   8
+ff_hot   n     650     496.750     657.3           254.3       1   7
+ff_hot   n     820     498.500     832.5           254.3       1   7
+=======  ====  ======  ==========  ==============  ==========  ==  ====
+
+Every conversion kept reads its code with s1 latched, and no run failed.
+
+The p side stops short
+  Above 500 nA the decision time does not grow smoothly to the strobe. At
+  tt, 500.264 nA decides 700 ns after hold while 500.262 and 500.258 nA are
+  still undecided at the strobe, and 498 nA decides on the n side 751 ns
+  after hold. The p side stops short of its second window at every corner
+  (663.9 to 725.3 ns), and at ss_hot no run beyond its 663.9 ns decision
+  decides on its side, while the n side reaches both windows at every
+  corner. We read the p side's gap as stage 1's input still moving after its
+  release (Round 4 work, above): on the p side that movement works against a
+  small overdrive, so an input that has not decided by about 700 ns is
+  carried back to the threshold and hovers there. No run has shown this yet. An undecided stage 1 at the strobe latches s1
+  and reads 1000, so the p side reads 8 either way.
+
+Each check was run by hand on a patched copy of the deck that should miss,
+through the same points script at tt on the schematic cells:
+
+* The kept input one LSB high (each kept input run again at 62.5 nA more)
+  reads 9 at all four conversions, code_errors = 4.
+* A window that no run can reach, 10 to 50 ns after hold, before stage 1 is
+  released: no run decides on its side in time, four missing lines,
+  code_errors = 4.
+* The slow-flag check reading the s2 latch in place of s1: every kept
+  decision comes after the timer with the flag read low, and the bench exits
+  1 with "stage 1 decided after its slow-flag timer and s1 is not latched".
+
+The unreachable window was run on the deck as it stands. The other two were
+run on earlier versions of it, whose second window did not yet start from
+the first one's runs; their conversion and checks are the same.
+
 Tool traps
 ----------
 
@@ -792,6 +876,13 @@ Tool traps
   the first one-run deck called it before its first run and lost the go
   nodes. The deck now gives its saves again at each point; a running
   transient keeps the saves it started with.
+* In a ``let`` line ``>`` and ``<`` redirect output and input, so the
+  late_decision deck compares with ``gt`` and ``lt``.
+* ``continue`` inside a nested ``foreach`` went on with the outer loop, so
+  the late_decision deck picks its points with an ``if`` around the body.
+* A vector that ``let`` makes while a transient's plot is current goes with
+  that plot. The late_decision deck makes every vector that outlives a run
+  before its first transient.
 * ngspice can't index a vector of one element ("indexing a scalar"), so the
   stage_mismatch deck keeps 32 places even for copy 1 alone.
 * A ``.control`` section in an included file ran a ``foreach`` over a list
