@@ -1,4 +1,4 @@
-* settle: completion times, comparator edges and detector clearance, 16 code centres or near three transitions
+* settle: completion times, comparator edges, detector clearance and drift, 16 code centres or near three transitions
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -39,18 +39,35 @@ xreplica vdd 0 replica_in replica_dump replica_dump replica_p replica_n replica_
 + replica_nb replica_nc replica_pb replica_pc stage_p
 vramp xreplica.y 0 pwl(0 0 960n {vdd})
 
+* Input curve: a current ramp drawn from the same spare's input takes its diode
+* from about 0.15 to 1.35 uA over the run, to turn a stage input's voltage into
+* current.
+* The spare's x is held at mid-supply. Left free, x follows the y ramp and takes
+* the mirror outputs through triode, and their gate charge bent the curve: a
+* 4.6 mV span at ss_hot read 84 nA against 35 nA. Held, the curve reads within
+* 5 % of a ramp ten times slower.
+idraw replica_in 0 pwl(0 -0.6u 960n 0.6u)
+vreplica_x xreplica.x 0 {vdd/2}
+
 .control
 save xdut.dp1 xdut.dn1 xdut.done1 xdut.dp2 xdut.dn2 xdut.done2 xdut.dp3 xdut.dn3 xdut.done3 xdut.dp4 xdut.dn4 xdut.done4
 save xdut.xstage1.y xdut.xstage2.y xdut.xstage3.y xdut.xstage4.y xreplica.yl xreplica.yhb
+save xdut.xstage1.go xdut.xstage2.go xdut.xstage3.go xdut.xstage4.go
+save xdut.xstage1.yl xdut.xstage2.yl xdut.xstage3.yl xdut.xstage4.yl
+save xdut.xstage1.yhb xdut.xstage2.yhb xdut.xstage3.yhb xdut.xstage4.yhb
+save xdut.nb xdut.nc xdut.pb xdut.pc iref xdut.in1 xdut.in2 xdut.in3 xdut.in4 replica_in
 save v(col_p1) v(col_p2) v(col_p3) v(col_p4) v(col_n1) v(col_n2) v(col_n3) v(col_n4) v(col_s1) v(col_s2) v(col_s3)
 shell rm -f levels.txt
 let half = 0.5*supply
+let go_level = 0.1*supply
 let latest = 0
 let extra_toggles = 0
 let missing = 0
 let clearance_mv = 1000
 let low_trip = 0
 let high_trip = 0
+let input_drift_lsb = 0
+let released = vector(4)
 
 if near > 0.5
   set points = ( 3.9375 4.0625 7.9375 8.0625 11.9375 12.0625 )
@@ -78,8 +95,10 @@ foreach point $points
   end
 
   * edges on p, n and completion, before the strobe
+  * doneK is stage K's release_out, so its count is the release line's.
   let level_count = length(time)
   let window = time[1,level_count-1] lt 900n
+  let column = 0
   foreach stage 1 2 3 4
     let up = v(xdut.dp$stage) gt half
     let down = v(xdut.dn$stage) gt half
@@ -92,6 +111,32 @@ foreach point $points
     end
     if edges_done > 1
       let extra_toggles = extra_toggles + edges_done - 1
+    end
+
+    * raw detector edges from the go edge to the strobe
+    * The window opens where go leaves ground, since the detectors are enabled
+    * by go and gobar: an enable kick that starts before go reaches half supply
+    * is counted with both its edges.
+    let released_at = 1
+    meas tran released_at when v(xdut.xstage{$stage}.go)=$&go_level rise=1
+    let start = released_at
+    let released[column] = start
+    let column = column + 1
+    if start < 900n
+      let open = (time[1,level_count-1] gt start) * window
+      let low = v(xdut.xstage{$stage}.yl) gt half
+      let high = v(xdut.xstage{$stage}.yhb) gt half
+      let edges_low = mean(abs(low[1,level_count-1] - low[0,level_count-2]) * open) * (level_count-1)
+      let edges_high = mean(abs(high[1,level_count-1] - high[0,level_count-2]) * open) * (level_count-1)
+      if edges_low > 1
+        let extra_toggles = extra_toggles + edges_low - 1
+      end
+      if edges_high > 1
+        let extra_toggles = extra_toggles + edges_high - 1
+      end
+      echo "raw edges at $point LSB, stage $stage: yl $&edges_low, yhb $&edges_high"
+    else
+      echo "point $point: stage $stage never released"
     end
   end
 
@@ -126,6 +171,45 @@ foreach point $points
     end
     if clear * 1000 < clearance_mv
       let clearance_mv = clear * 1000
+    end
+  end
+
+  * bias lines from stage 1's release to the strobe
+  let first = released[0]
+  if first < 900n
+    meas tran nb_swing pp v(xdut.nb) from=$&first to=900n
+    meas tran nc_swing pp v(xdut.nc) from=$&first to=900n
+    meas tran pb_swing pp v(xdut.pb) from=$&first to=900n
+    meas tran pc_swing pp v(xdut.pc) from=$&first to=900n
+    meas tran iref_swing pp v(iref) from=$&first to=900n
+    let nb_mv = 1000 * nb_swing
+    let nc_mv = 1000 * nc_swing
+    let pb_mv = 1000 * pb_swing
+    let pc_mv = 1000 * pc_swing
+    let iref_mv = 1000 * iref_swing
+    echo "bias drift at $point LSB: nb $&nb_mv mV, nc $&nc_mv mV, pb $&pb_mv mV, pc $&pc_mv mV, iref $&iref_mv mV"
+  end
+
+  * each stage input from its release to the strobe, in current
+  * The spare's input curve gives the current at the two extreme voltages;
+  * its ramp draws 1.2 uA over the 960 ns, so a time difference is a current.
+  let column = 0
+  foreach stage 1 2 3 4
+    let start = released[column]
+    let column = column + 1
+    if start < 900n
+      meas tran top max v(xdut.in$stage) from=$&start to=900n
+      meas tran bottom min v(xdut.in$stage) from=$&start to=900n
+      meas tran top_at when v(replica_in)=$&top
+      meas tran bottom_at when v(replica_in)=$&bottom
+      let own_na = (bottom_at - top_at) * 1.2u / 960n * 1e9
+      let own_mv = (top - bottom) * 1000
+      let referred_na = own_na / 2^(column - 1)
+      let referred_lsb = referred_na / 62.5
+      if referred_lsb > input_drift_lsb
+        let input_drift_lsb = referred_lsb
+      end
+      echo "input drift at $point LSB, stage $stage: $&own_mv mV, $&own_na nA at the stage, $&referred_na nA at the input"
     end
   end
 
@@ -166,9 +250,9 @@ if missing > 0
 end
 echo "detector thresholds at the last run: low $&low_trip V, high $&high_trip V"
 if near > 0.5
-  print extra_toggles clearance_mv
+  print extra_toggles clearance_mv input_drift_lsb
 else
-  print margin_ns extra_toggles clearance_mv
+  print margin_ns extra_toggles clearance_mv input_drift_lsb
 end
 .endc
 .end

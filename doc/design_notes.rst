@@ -743,7 +743,7 @@ Timer sources off nb, tried and not kept
   The near points' clearance got worse at three corners with the timer line
   (before: the CI run of b01df92):
 
-  =======  =================  =================  ======================
+  =======  =================  =================  ===============
   Corner   Margin (ns)        Clearance (mV)     Clearance (mV)
            before / nt line   before / nt line   steered sources
   =======  =================  =================  ======================
@@ -849,6 +849,126 @@ through the same points script at tt on the schematic cells:
 The unreachable window was run on the deck as it stands. The other two were
 run on earlier versions of it, whose second window did not yet start from
 the first one's runs; their conversion and checks are the same.
+=======
+Raw edges and drift in settle
+-----------------------------
+
+The settle bench used to count edges on p, n and completion alone. These are
+outputs of the first-wins latch and change once by construction, so
+settles_once could not fail (design review round 4, finding 27). The bench
+now also counts the edges of each stage's raw detector outputs, yl and yhb,
+from the moment the stage's go line leaves ground (10 % of the supply) until
+the strobe. Each of them may change once, as may p, n and completion, which
+is the stage's release_out, and every further edge adds to extra_toggles.
+The window opens at the foot of go because go and gobar enable the
+detectors, so an enable kick that crossed half supply and came back would
+count as two edges. None does. In hand runs at 11.9375 LSB the detector that
+does not fire moves by at most 20 mV at tt, 2 mV at ss_cold and ss_hot and
+54 mV at ff_hot (yhb) within 10 ns of go.
+
+The bench also prints, at every point, the peak-to-peak movement of nb, nc,
+pb, pc and iref from stage 1's release to the strobe, and that of each
+stage's input from its own release to the strobe (round 4, finding 26). A
+stage input's movement is turned into current on the input curve of the
+spare stage that already measures the detector thresholds. A current ramp
+from -0.6 to +0.6 uA over the 960 ns run is drawn from the spare's input,
+and the currents at the stage input's two extreme voltages are read from the
+times at which the spare crosses them. Each stage's figure is divided by 2
+for each stage before it, and the largest over stages and points, in LSB,
+is input_drift_lsb. The project row input_settled holds it to 1/16 LSB at
+the 16 centres. Nothing else changed: no transient or point was added, and
+the steps and the near points' reload are as before.
+
+The spare's input curve
+  With the spare's comparator free, x follows the y ramp that measures the
+  thresholds and takes the mirror outputs through triode, and their gate
+  charge bent the input curve. At ss_hot a 4.6 mV span read 84 nA on the
+  960 ns ramp against 35 nA on a ramp ten times slower. The bench now holds
+  the spare's x at mid-supply. The table compares the two ramps with x held,
+  on spans that the converter's inputs showed (hand runs of the spare and its
+  bank alone):
+
+  =======  ===============  ===========  ===========
+  Corner   Span (V)         960 ns (nA)  9.6 us (nA)
+  =======  ===============  ===========  ===========
+  tt       0.6796..0.6825   19.55        20.37
+  tt       0.6284..0.6374   79.37        80.45
+  tt       0.7405..0.7680   113.38       117.43
+  ss_hot   0.4891..0.4937   34.18        34.97
+  ss_hot   0.4586..0.4644   48.58        49.15
+  ss_hot   0.5944..0.6186   90.24        92.47
+  =======  ===============  ===========  ===========
+
+  The 960 ns ramp reads 1 to 4 % low, which we accept against a row that
+  misses by a factor of 18 or more. The thresholds that the spare reads on
+  its y moved by less than 0.01 mV with the ramp and the held x (tt,
+  11.9375 LSB: low 0.472017 to 0.472015 V, high 0.652212 to 0.652206 V).
+
+Figures
+  From ``signoff sim signoff/pixel_adc.toml settle --corner C`` at each
+  corner, schematic refbank and bitlatch with the extracted copier and
+  stage_p, on 2026-12-24:
+
+  =======  =========  ==============  ==============  ============  ===============  ===============
+  Corner   margin_ns  extra_toggles   extra_toggles   clearance_mv  input_drift_lsb  input_drift_lsb
+                      (centres)       (near)          (near)        (centres)        (near)
+  =======  =========  ==============  ==============  ============  ===============  ===============
+  tt       261.95     0               0               112.58        1.827            1.033
+  ss_cold  153.18     0               0               81.11         1.137            0.579
+  ss_hot   213.36     0               1               -99.40        1.842            1.025
+  ff_hot   285.98     0               2               39.54         2.289            1.356
+  =======  =========  ==============  ==============  ============  ===============  ===============
+
+  The largest movement of each stage's input over the centres, referred to
+  the converter input, and of each bias line:
+
+  =======  =======  =======  =======  =======  =====  =====  =====  =====  =====
+  Corner   Stage 1  Stage 2  Stage 3  Stage 4  nb     nc     pb     pc     iref
+           (nA)     (nA)     (nA)     (nA)     (mV)   (mV)   (mV)   (mV)   (mV)
+  =======  =======  =======  =======  =======  =====  =====  =====  =====  =====
+  tt       114.2    56.3     34.3     18.3     0.60   7.86   0.83   8.20   1.53
+  ss_cold  71.1     35.8     16.6     8.1      0.40   7.70   0.44   7.67   0.78
+  ss_hot   115.2    56.4     32.5     16.5     0.57   8.85   0.64   9.54   1.34
+  ff_hot   143.0    73.3     43.5     23.4     0.80   6.56   1.22   7.70   2.71
+  =======  =======  =======  =======  =======  =====  =====  =====  =====  =====
+
+  Stage 1's worst is at the code 0 centre at every corner, the later stages'
+  at code 15 (and stage 2's at code 0 at ff_hot). Stage 1's movement follows
+  the size of its hold step, the held current less 0.5 uA: at ss_hot it is
+  115 nA at the code 0 centre, 6 nA at code 8 and 64 nA at code 15. At the
+  code 0 centre at tt its input rises from 737 mV at 190 ns to 763 mV at
+  400 ns, and stage 1 is released at 204 ns (hold at 100 ns), so about a
+  quarter of the 469 nA step is still to come at release. The release delay
+  covers the copier, not the input node at its smallest current. Later stages
+  settle the same way from the previous residue. We have not separated the
+  bias lines' share. At 11.9375 LSB at ss_hot stage 1 moves 34 nA, near the
+  hand estimate of finding 29. input_settled misses at every corner and
+  stands in signoff/pending.
+
+  The added sources change the time steps of every run. The margin moved by
+  +0.20, -0.14 and -0.43 ns at ss_cold, ss_hot and ff_hot (0 at tt) and the
+  near points' clearance by +2.0, -0.95 and -1.0 mV. At tt the clearance went
+  from 119.97 to 112.58 mV, at the 11.9375 LSB point whose settled y moves
+  with the step (Near a transition the step changes the answer, above).
+
+The miss case
+  At 11.9375 LSB at ss_hot, stage 2's low detector fires at 505.7 ns. Its y
+  then crosses back, and yl falls at 718.5 ns while the latched lines hold.
+  The deck as it was reads extra_toggles = 0 at that point (hand run), the
+  new one 1. At 3.9375 LSB at ff_hot stage 2 decides at 361 ns with y barely
+  past the high threshold, falls back through it at 503 ns and crosses again
+  at 784 ns: three edges on yhb, so the near points at ff_hot count 2. Both
+  are the drift of finding 26 seen at the comparator, and the codes read
+  right. settles_once judges the centres only, where every corner counts 0;
+  the near points' extra_toggles is printed, and no row judges it.
+
+Cost
+  ``signoff sim signoff/pixel_adc.toml settle --corner tt`` used 727.8
+  core-seconds (user plus sys) before and 653.7 and 703.3 after, but the
+  machine carried other runs at different loads. The same decks side by side
+  (scripts/points.py with two workers each, the tt header and netlist of
+  signoff) took 392.3 and 393.0 s at the centres and 208.0 and 213.8 s at
+  the near points, 1.1 % more in all.
 
 Tool traps
 ----------
