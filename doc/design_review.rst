@@ -312,3 +312,84 @@ movement during a conversion (4 mV at most) and the dump replicas.
        before, about 956 ns after the hit.
      - ``logic``: data and data_valid one clock after strobe falls
        (logic_bench); ``hits``: valid_ns.
+
+Round 4: the converter after the corners, model and logic work
+--------------------------------------------------------------
+
+One reader with the specification, the plan and the project as built, running
+single-threaded transients of its own on the schematic cells at tt and
+ss_hot, and a reading of the benches, the model bench and the layouts, then
+more mismatch draws of stage_mismatch (finding 32). The reader found sound:
+the slow-flag timer against decision times, the decode with two slow stages,
+power in tracking against the conversion window, the copier's held error at
+ss_hot and the noise estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The bias lines drift through every conversion: at 11.9375 LSB, ss_hot,
+       the release-delay and slow-flag sources kick nb by 0.1 mV at each
+       edge, pb follows over about 1 us, and stage 2's comparator crosses
+       back after it has decided (detector_clearance, -98 mV).
+     - high: a latched decision and the settled comparator disagree
+     - Open. A timer line of its own and steered timer sources were tried
+       and not kept (design notes, Round 4 work): the near points' sign
+       follows stage inputs that still move after release, mostly the hold
+       step arriving at stage 1's input at small currents, and nc and pc
+       move 7 to 10 mV in every conversion.
+     - ``settle`` prints the bias lines' and every stage input's movement
+       after release; input_settled (1/16 LSB at the input) and
+       detector_clearance, both pending.
+   * - 27
+     - settles_once counted only the first-wins latch's outputs, which
+       change once by construction.
+     - medium: the row measured the latch
+     - ``settle`` counts the raw detector outputs yl and yhb of every stage
+       from its go edge to the strobe, beside dp, dn, done and the release
+       line. At 11.9375 LSB, ss_hot, it now sees stage 2's yl rise and fall.
+     - ``settle``: settles_once at the 16 centres, settles_once_near at the
+       near points (pending, 1 and 2 edges at ss_hot and ff_hot).
+   * - 28
+     - late_decision could pass without a late decision: the bisection
+       converted its starting point when no input decided by its target, s1
+       was never judged, and the strobe came later than adc_ctrl's.
+     - medium: the only transistor check of the slow-flag decode
+     - The bisection runs on stage 1's own decision time, into 650 ns after
+       hold and the 40 ns before a strobe placed as adc_ctrl places it. A
+       side that never decides counts an error, and a late decision without
+       s1 stops the bench. The p side stops short of the strobe window at
+       every corner, and the bench prints its latest decision.
+     - ``late_decision`` at tt; ``make late-records`` at the other corners,
+       recorded in the design notes.
+   * - 29
+     - The model and its agreement are blind to time: the 1/64 LSB sweep
+       feeds stage 1 from an ideal source and the model decides at once.
+     - medium: DNL and INL are shown only in DC
+     - Open: the transient transitions bench is not built.
+     - None yet.
+   * - 30
+     - The schematics are written by a program.
+     - low for the figures, high for whoever carries the IP on
+     - Open, for the drawing work. The mismatch deck is already one copy
+       subcircuit instantiated 32 times.
+     - None yet.
+   * - 31
+     - The drawn blocks can't be signed off while the reference bank has no
+       layout.
+     - medium: no configuration can end SIGNOFF PASS
+     - Open, for the drawing work.
+     - None yet.
+   * - 32
+     - Detector margins hold for one converter, not for an array: the least
+       copy of one ss_cold draw sits 8.0 mV from its amplifier's trip.
+     - high for a pixel array
+     - Open.
+     - ``stage_mismatch`` prints each copy's margin; the mean less 6 sigma
+       is not yet printed.
