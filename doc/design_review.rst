@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design by readers who had only the specification
 and the plan, and a second reading of the plan added three cases. A second
 review read the first cut as built (round 2), and a third read the changes
-made while the converter was sized for the corners (round 3). Each row gives
+made while the converter was sized for the corners (round 3), and a fourth
+read the converter after the model and logic work (round 4). Each row gives
 the failing case, how much it matters, what the design does about it and the
 test that covers it now. "Covered" means the named bench runs the case at the
 corners that its row names. Figures name the run that made them; "the
@@ -185,9 +186,11 @@ benches and notes, plus operating points run by hand at ss, 1.08 V, 0 C.
        the model bench of the sign-off run measures it) and a slow flag latched when the stage has
        not decided by then; adc_ctrl keeps the first slow stage's bit and
        fills the later bits with its complement.
-     - ``late_decision`` bisects each side of the 7/8 transition and reads 8
-       and 7 at tt (the sign-off run). At ss_cold, by hand outside CI, it
-       finds decisions 645 and 639 ns after hold and reads 8 and 7.
+     - ``late_decision`` bisects each side of the 7/8 transition on stage 1's
+       decision time and reads 8 and 7 with s1 set at tt (the sign-off run);
+       ``make late-records`` reads the same at ss_cold, ss_hot and ff_hot
+       (design notes, Late decisions timed by stage 1). See round 4,
+       finding 28.
    * - 14
      - More floating nodes in the whole held converter.
      - blocks every slow row
