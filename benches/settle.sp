@@ -20,10 +20,14 @@
 
 vsupply vdd 0 {vdd}
 ireference vdd iref 1u
-.param current=31.25n hold_at=100n strobe_at=900n
+.param hold_at=100n strobe_at=900n
 * near=1 runs 1/16 LSB either side of the 3/4, 7/8 and 11/12 transitions in place of the centres
 .param near=0
 .csparam near={near}
+* A near point alone in its process is read in at its own current, so it needs no reload.
+.param near_point={only == 0 ? 3.9375 : only == 1 ? 4.0625 : only == 2 ? 7.9375 : only == 3 ? 8.0625 : only == 4 ? 11.9375 : 12.0625}
+.param current={near > 0.5 && every == 6 && only > -0.5 ? near_point * 62.5n : 31.25n}
+.csparam current={current}
 .include held_converter.spice
 
 * Detector thresholds: a spare stage with its own bank, its comparator output y
@@ -86,8 +90,10 @@ foreach point $points
   * settled y there moves with the time step (ff_hot, 7.9375 LSB: 40.6 mV at 1 ns,
   * -99.3 mV at 5 ns), so the near points keep the 1 ns step and the reload.
   if near > 0.5
-    alterparam current = $&amps
-    reset
+    if abs(current - amps) > 1f
+      alterparam current = $&amps
+      reset
+    end
     tran 1n 960n
   else
     alter @i.xfront.isignal[dc] = $&amps

@@ -7,7 +7,8 @@
 .include stage_copy.spice
 
 .param vdd=1.2
-.option method=gear reltol=1e-4 noopiter rshunt=1e12
+* KLU: a third to a half less time on the 32 copies, the same figures; the converter decks are no faster with it
+.option method=gear reltol=1e-4 noopiter rshunt=1e12 klu
 .csparam supply={vdd}
 * copies=1 keeps copy 1 alone: the model bench's run without samples, where every copy is the same
 .param copies=32

@@ -639,6 +639,29 @@ The clock of hits, after 456e002
   reads the same for every pair at a corner. The pair (8, 12) at tt with its
   second code expected one high (13) reads 12 and counts code_errors = 1.
 
+KLU for the 32 copies, and the near points read in once
+  The CI run of e41146a, with settle's new saves and the reworked
+  late_decision, printed 180.5 core-minutes. Two changes followed, each
+  measured with ``signoff sim`` on 2026-12-24 with other runs alongside.
+
+  * The stage deck of 32 copies (stage_mismatch, and the model's runs under
+    samples) now runs on KLU. The steered operating point at tt, sample 1,
+    took 19 s in place of 34 s, and the model's stage simulation 116 to 139 s
+    in place of 161 to 343 s. Every sigma and DNL/INL figure reads as in the
+    CI run of e41146a (offset sigma 9.0423 nA, gain 0.51804 %, half
+    reference 0.41668 % and detector margin 25.1086 mV at ss_cold; DNL
+    0.3811 and INL 0.4998 LSB at ss_cold sample 2; agreement 0.0193 LSB),
+    except the least detector margin at tt, 61.973 mV against 61.995, a
+    difference in the ramp's time points well inside the 0.14 mV that the
+    5 ns step carries. KLU made a converter deck of settle no faster (91 s
+    against 92 s for four centres) and moved its figures in the fifth digit,
+    so the converter decks stay on the default solver.
+  * A near point of settle runs alone in its process, and the deck now reads
+    it in at its own current, so the reload that set the current is gone.
+    The near points' figures move in the fifth digit (112.575 to 112.559 mV
+    at tt), because the reload passed the current through a printed value of
+    seven digits.
+
 Figures at the worst corner, before (CI run of 6546975, or of bfd4803 where
 it says so) and after (the runs of 456e002 above, and its CI run):
 
