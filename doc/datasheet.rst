@@ -175,7 +175,7 @@ Results
 -------
 
 The figures below come from the sign-off run of ``.ci/run`` on a clean clone
-of commit bfd4803 (2026-12-24), at tt (1.2 V, 27 C), ss_cold and ss_hot
+of commit 3cfb80b (2026-12-24), at tt (1.2 V, 27 C), ss_cold and ss_hot
 (1.08 V, 0 and 70 C, wcs passives) and ff_hot (1.32 V, 70 C, bcs passives).
 The worst corner is named where it matters. "Transistors" means the converter
 on the kit's devices with the copier and stage_p extracted from their
@@ -209,11 +209,11 @@ except the stretch DNL.
      - transistors
    * - Last stage settled before the 800 ns strobe
      - at least 100 ns
-     - 152.7 ns (ss_cold)
+     - 153.2 ns (ss_cold)
      - transistors
    * - Hit to data_valid
      - at most 1000 ns
-     - 955.9 ns (ss_cold)
+     - 955.8 ns (ss_hot)
      - transistors with the synthesised logic
    * - Power at mid-scale, 1.2 V, 27 C
      - at most 50 uW
@@ -264,13 +264,17 @@ except the stretch DNL.
      - 19.1 ns, 0.12 ns
      - routed adc_ctrl
 
-Two of the project's own design rows are not met. A stage near its decision
-point can decide on an input that is still settling, and at ss_hot 1/16 LSB
-from the 11/12 transition stage 2's settled comparator output ends 98 mV
-inside the threshold it crossed (the code still reads right). Some
-current-path devices keep less than the 50 mV margin above saturation that
-the project aims for, by 17 mV at tt and 80 mV at ff_hot, at codes 0 and 15.
-Both are recorded in the design notes with three attempts each.
+Four of the project's own design rows are not met. A stage near its
+decision point can decide on an input that is still settling: at ss_hot
+1/16 LSB from the 11/12 transition stage 2's settled comparator output ends
+99 mV inside the threshold it crossed, and at ss_hot and ff_hot one stage's
+raw detector output moves more than once near a transition (the codes still
+read right). Every stage's input moves after its release by 1.1 to 2.3 LSB
+referred to the converter input, against 1/16 LSB, mostly the hold step
+still arriving at stage 1 and the residue at later stages. Some current-path
+devices keep less than the 50 mV margin above saturation that the project
+aims for, by 17 mV at tt and 80 mV at ff_hot, at codes 0 and 15. Each is
+recorded in the design notes.
 
 Area
 ----

@@ -662,6 +662,9 @@ KLU for the 32 copies, and the near points read in once
     at tt), because the reload passed the current through a printed value of
     seven digits.
 
+  The CI run of 3cfb80b, with both changes, printed 20.8 minutes and 140.6
+  core-minutes (8,399 s user, 37 s sys), with the same 27 of 31 items met.
+
 Figures at the worst corner, before (CI run of 6546975, or of bfd4803 where
 it says so) and after (the runs of 456e002 above, and its CI run):
 

@@ -14,7 +14,7 @@ benign-pixel is a 4-bit current-mode pixel ADC for an energy-resolving photon-co
 
 ## Results
 
-The converter converts at the four locked corners, with the copier and stage_p simulated from their extracted layouts, and every row of the specification is met. The table below is spec/table.md of `signoff run signoff/pixel_adc.toml` from `.ci/run` (`make check`) on a clean clone of commit bfd4803 with an empty HOME, on 2026-12-24 (8 cores, 55.6 minutes for `.ci/run`, every configuration SIGNOFF OPEN). Two of the project's own rows are missed: detector_clearance at ss_hot and headroom at every corner, each after three recorded attempts, and they stand in the pending list with their figures. The stretch DNL row is missed and gates nothing. "Met on the schematic" is signoff's wording while the reference bank and bit latches have no layout; the copier and stage_p in these runs are the extracted ones. The DNL, INL and agreement rows come from the model bench, the logic rows from RTL simulation, and the flow rows from the routed adc_ctrl. The figures of every row not met and the parts not done are in [signoff/pending](signoff/pending).
+The converter converts at the four locked corners, with the copier and stage_p simulated from their extracted layouts, and every row of the specification is met. The table below is spec/table.md of `signoff run signoff/pixel_adc.toml` from `.ci/run` (`make check`) on a clean clone of commit 3cfb80b with an empty HOME, on 2026-12-24 (8 cores, 20.8 minutes for `.ci/run`, every configuration SIGNOFF OPEN, 27 of 31 items met). Four of the project's own rows are missed, and they stand in the pending list with their figures: detector_clearance at ss_hot and headroom at every corner, each after three recorded attempts and, for the clearance, a fourth; settles_once_near at ss_hot and ff_hot and input_settled at every corner, two rows of the round 4 design review that show stage inputs still moving after their stage is released. The stretch DNL row is missed and gates nothing. "Met on the schematic" is signoff's wording while the reference bank and bit latches have no layout; the copier and stage_p in these runs are the extracted ones. The DNL, INL and agreement rows come from the model bench, the logic rows from RTL simulation, and the flow rows from the routed adc_ctrl. The figures of every row not met and the parts not done are in [signoff/pending](signoff/pending).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -24,8 +24,8 @@ The converter converts at the four locked corners, with the copier and stage_p s
 | 8 hits (codes 0 1 3 7 8 12 14 15), whole converter with logic, every corner | at most 0 | 0 | hits | tt | 0 | 0 | met on the schematic |
 | clock and control transitions on pixel-side lines between hold and strobe | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
 | comparator output transitions beyond one per comparator per conversion, 16 code centres | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
-| last stage settled before the 800 ns strobe, every code centre | at least 100 | 152.69 | ns | ss_cold | 152.69 | 213.22 | met on the schematic |
-| hit to data-valid, worst of 8 hits | at most 1000 | 955.87 | ns | ss_cold | 955.84 | 955.87 | met on the schematic |
+| last stage settled before the 800 ns strobe, every code centre | at least 100 | 153.18 | ns | ss_cold | 153.18 | 213.36 | met on the schematic |
+| hit to data-valid, worst of 8 hits | at most 1000 | 955.83 | ns | ss_hot | 955.83 | 955.83 | met on the schematic |
 | converter power over a conversion, mid-scale input | at most 50 | 44.931 | uW | tt | 44.931 | 44.931 | met on the schematic |
 | input-referred noise: hold kT/C times copier gm, copier and first stage to the first comparator's bandwidth, estimated from .noise | at most 15 | 4.5762 | nA | ss_cold | 3.8038 | 4.5762 | met on the schematic |
 | input-referred noise, stretch | at most 8 | 4.5762 | nA | ss_cold | 3.8038 | 4.5762 | met on the schematic (stretch) |
@@ -41,12 +41,14 @@ The converter converts at the four locked corners, with the copier and stage_p s
 | stock OpenROAD flow: routing violations | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | stock OpenROAD flow: worst setup slack, slow and fast, 5% derate | at least 0 | 19.125 | ns | tt | 19.125 | 19.125 | met |
 | stock OpenROAD flow: worst hold slack, slow and fast, 5% derate | at least 0 | 0.1229 | ns | tt | 0.1229 | 0.1229 | met |
-| settled comparator output beyond the detector threshold it crossed, 1/16 LSB either side of the 3/4, 7/8 and 11/12 transitions | at least 10 | -98.447 | mV | ss_hot near=1 | -98.447 | 119.97 | missed on the schematic |
-| input bisected until stage 1 decides about 650 ns after hold, each side of 500 nA, reads 8 above and 7 below | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
+| settled comparator output beyond the detector threshold it crossed, 1/16 LSB either side of the 3/4, 7/8 and 11/12 transitions | at least 10 | -99.376 | mV | ss_hot near=1 | -99.376 | 112.56 | missed on the schematic |
+| comparator output transitions beyond one per comparator per conversion, raw detector outputs included, 1/16 LSB either side of the 3/4, 7/8 and 11/12 transitions | at most 0 | 2 | edges | ff_hot near=1 | 0 | 2 | missed on the schematic |
+| each stage's input movement after its release, referred to the converter input, 16 code centres | at most 0.0625 | 2.2885 | LSB | ff_hot | 1.1373 | 2.2885 | missed on the schematic |
+| input bisected on stage 1's decision time to 650 ns after hold and to the 40 ns before the strobe, each side of 500 nA: reads 8 above and 7 below; a side with no decision on its side counts an error, and a decision after the slow-flag timer without s1 stops the bench | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
 | stage decision point referred to the input, sigma over 32 stage copies with their own banks | at most 10 | 9.0423 | nA | ss_cold sample 1 | 5.1838 | 9.0423 | met on the schematic |
 | x2 mirror gain, sigma over 32 stage copies, in percent of the gain | at most 1 | 0.51804 | % | ss_cold sample 2 | 0.48124 | 0.51804 | met on the schematic |
 | half reference, sigma over 32 reference banks, in percent of Iref/2 | at most 0.5 | 0.41668 | % | ss_cold sample 1 | 0.38809 | 0.41668 | met on the schematic |
-| least distance of a detector threshold from its own amplifier's trip, 32 stage copies, mV | at least 10 | 24.985 | mV | ss_cold sample 2 | 24.985 | 65.807 | met on the schematic |
+| least distance of a detector threshold from its own amplifier's trip, 32 stage copies, mV | at least 10 | 25.109 | mV | ss_cold sample 2 | 25.109 | 65.617 | met on the schematic |
 | phase margin of the reference bank's follower loop on nb, the held converter as its load | at least 45 | 47.5 | deg | ff_hot | 47.5 | 59.7 | met on the schematic |
 | current-path devices of stage 1, the copier (tracking) and the bank above saturation, codes 0 and 15 | at least 50 | -79.8 | mV | ff_hot | -79.8 | -17.2 | missed on the schematic |
 
@@ -82,19 +84,19 @@ On a fresh machine, the first command installs what the project uses, builds eve
     bash .ci/run
     make sim
 
-`.ci/run` on a clean clone of commit b01df92 with an empty HOME (2026-12-24, 8 cores, exit 0, the same 27 of 29 items met, faults 3 of 3 caught) printed 27.2 minutes of wall time and 179.3 core-minutes (10,705 s user, 50 s sys), within the aims of 35 minutes and 180 core-minutes, so a 2-core machine would take about 90 minutes. The run before the cost work took 55.6 minutes and about 438 core-minutes; that of 456e002 took 28.0 minutes and 184.9 core-minutes. The changes and their figures before and after are in the design notes (Sign-off cost).
+`.ci/run` on a clean clone of commit 3cfb80b with an empty HOME (2026-12-24, 8 cores, exit 0, 27 of 31 items met with the four pending rows above, faults 3 of 3 caught) printed 20.8 minutes of wall time and 140.6 core-minutes (8,399 s user, 37 s sys), within the aims of 35 minutes and 180 core-minutes, so a 2-core machine would take about 70 minutes. The run before the cost work took 55.6 minutes and about 438 core-minutes; those of 456e002, b01df92 and e41146a 184.9, 179.3 and 180.5 core-minutes. The changes and their figures before and after are in the design notes (Sign-off cost).
 
-Cost of each bench at tt, user plus sys of `signoff sim signoff/pixel_adc.toml BENCH --corner tt` on commit 456e002 (2026-12-24, at most three benches side by side; hits on b01df92, flow and the benches below it on 3e5655a, whose benches are the same), and the runs that the sign-off makes of it:
+Cost of each bench at tt, user plus sys of `signoff sim signoff/pixel_adc.toml BENCH --corner tt` on 2026-12-24 with other runs alongside: settle, model and stage_mismatch on 3cfb80b, late_decision on 14b72c5, hits on b01df92, supply_step and dc_codes on 456e002, flow and the benches below it on 3e5655a, each with the bench as it stands. The runs that the sign-off makes of each:
 
 | Bench | Core-seconds at tt | Runs in the sign-off |
 |---|---|---|
-| settle | 614 | 4 corners, centres and near points |
+| settle | 742 | 4 corners, centres and near points |
 | supply_step | 235 | tt, ss_cold, ss_hot |
 | dc_codes | 260 | 4 corners |
 | hits | 304 | 4 corners |
-| model | 391 (2 samples and the run without) | 4 corners with 2 samples each, and tt without |
-| stage_mismatch | 495 (2 samples) | tt and ss_cold, 2 samples each |
-| late_decision | 280 | tt |
+| model | 323 (2 samples and the run without) | 4 corners with 2 samples each, and tt without |
+| stage_mismatch | 353 (2 samples) | tt and ss_cold, 2 samples each |
+| late_decision | 219 | tt |
 | flow | 75 | once |
 | startup | 36 | 4 corners |
 | comparator_loop | 34 | 4 corners |
