@@ -903,7 +903,7 @@ times at which the spare crosses them. Each stage's figure is divided by 2
 for each stage before it, and the largest over stages and points, in LSB,
 is input_drift_lsb. The project row input_settled holds it to 1/16 LSB at
 the 16 centres. Nothing else changed: no transient or point was added, and
-the steps and the near points' reload are as before.
+the steps are as before.
 
 The spare's input curve
   With the spare's comparator free, x follows the y ramp that measures the
@@ -983,10 +983,11 @@ The miss case
   The deck as it was reads extra_toggles = 0 at that point (hand run), the
   new one 1. At 3.9375 LSB at ff_hot stage 2 decides at 361 ns with y barely
   past the high threshold, falls back through it at 503 ns and crosses again
-  at 784 ns: three edges on yhb, so the near points at ff_hot count 2. Both
-  are the drift of finding 26 seen at the comparator, and the codes read
-  right. settles_once judges the centres only, where every corner counts 0;
-  the near points' extra_toggles is printed, and no row judges it.
+  at 784 ns: three edges on yhb, so the near points at ff_hot count 2. In
+  both the stage decided on an input that went on moving (finding 26), and
+  the codes read right. settles_once judges the centres, where every corner
+  counts 0, and the project row settles_once_near the near points, where it
+  misses at ss_hot and ff_hot.
 
 Cost
   ``signoff sim signoff/pixel_adc.toml settle --corner tt`` used 727.8
