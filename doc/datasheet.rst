@@ -44,7 +44,7 @@ Pixel (pixel_adc, transistor level):
      - analog supply and ground
    * - iin
      - input
-     - 0 to 1 uA, node at 0.4 to 0.6 V
+     - 0 to 1 uA, node at 0.30 to 0.49 V while tracking, 0.15 to 0.60 V in hold
      - front-end current, drawn from the pixel input
    * - iref
      - input
@@ -66,6 +66,13 @@ Pixel (pixel_adc, transistor level):
      - output
      - CMOS, vdd
      - slow flag: stage k was still undecided when its timer (about 165 ns) ended
+
+The iin levels are those of the copier_hold bench at the code 0 and 15
+centres over the four corners (``signoff sim`` at each corner on commit
+8a85303), at the end of tracking and, for hold, on the same deck run by hand
+to the end of the strobe, 880 ns after hold. In hold the node sits on the
+replica diode, and at code 0 it falls through the whole conversion (to
+0.15 V at ff_hot).
 
 Column logic (adc_ctrl, sg13g2_stdcell):
 
@@ -138,6 +145,9 @@ Timing
 
    * - Time after the hit
      - Event
+   * - -200 ns and earlier
+     - the front-end current is steady by then, because a current still
+       moving nearer the hit can read the wrong code
    * - 0
      - hit rises and sets hold and busy at once
    * - up to 10 ns
@@ -181,7 +191,8 @@ The worst corner is named where it matters. "Transistors" means the converter
 on the kit's devices with the copier and stage_p extracted from their
 layouts (capacitance only) and the reference bank and bit latches as
 schematics with estimated wiring. Every row of the specification is met
-except the stretch DNL.
+except the stretch DNL and the settles-once statement, missed near
+transitions.
 
 .. list-table::
    :header-rows: 1
@@ -267,14 +278,14 @@ except the stretch DNL.
 Four of the project's own design rows are not met. A stage near its
 decision point can decide on an input that is still settling: at ss_hot
 1/16 LSB from the 11/12 transition stage 2's settled comparator output ends
-99 mV inside the threshold it crossed, and at ss_hot and ff_hot one stage's
-raw detector output moves more than once near a transition (the codes still
-read right). Every stage's input moves after its release by 1.1 to 2.3 LSB
-referred to the converter input, against 1/16 LSB, mostly the hold step
-still arriving at stage 1 and the residue at later stages. Some current-path
-devices keep less than the 50 mV margin above saturation that the project
-aims for, by 17 mV at tt and 80 mV at ff_hot, at codes 0 and 15. Each is
-recorded in the design notes.
+99 mV inside the threshold it crossed, and near a transition a stage's raw
+detector output can move more than once at every corner tested, tt included
+(the codes still read right). Every stage's input moves after its release
+by 1.1 to 2.3 LSB referred to the converter input, against 1/16 LSB, mostly
+the hold step still arriving at stage 1 and the residue at later stages.
+Some current-path devices keep less than the 50 mV margin above saturation
+that the project aims for, by 17 mV at tt and 80 mV at ff_hot, at codes 0
+and 15. Each is recorded in the design notes.
 
 Area
 ----

@@ -997,6 +997,81 @@ Cost
   signoff) took 392.3 and 393.0 s at the centres and 208.0 and 213.8 s at
   the near points, 1.1 % more in all.
 
+Datasheet against the runs
+--------------------------
+
+Three statements of the datasheet did not match what the project's runs
+show. No row missed through them.
+
+iin level
+  The pin table gave the iin node at 0.4 to 0.6 V, a figure that no run
+  made. The current reaches the copier's summing node through the track
+  switch, and that node sits one cascode gate-source voltage below its bias,
+  lowest at small currents and fast corners. In hold the node sits on the
+  replica diode. v(in) of copier_hold at the code 0 and 15 centres
+  (``signoff sim signoff/pixel_adc.toml copier_hold --corner C`` on commit
+  8a85303, and the same deck run on to 880 ns after hold by hand):
+
+  =======  ===========  ===========  ===========  ===========  ===========
+  Corner   Tracking,    Tracking,    Hold 150 ns  Hold 880 ns  Hold 880 ns
+           code 0 (V)   code 15 (V)  code 0 (V)   code 0 (V)   code 15 (V)
+  =======  ===========  ===========  ===========  ===========  ===========
+  tt       0.352        0.432        0.243        0.218        0.515
+  ss_cold  0.402        0.487        0.301        0.280        0.591
+  ss_hot   0.380        0.483        0.264        0.231        0.601
+  ff_hot   0.299        0.397        0.177        0.146        0.472
+  =======  ===========  ===========  ===========  ===========  ===========
+
+  Code 15 has settled 150 ns after hold, and code 0 is still falling at the
+  strobe. The hold edge kicks the node by at most 56 mV, inside these
+  ranges. The pin table now gives 0.30 to 0.49 V while tracking and 0.15 to
+  0.60 V in hold.
+
+Input steady before the hit
+  No document said how long before the hit the front-end current must stop
+  moving. The hits bench steps it 202 ns before each second hit (at
+  1183 ns, 1 ns edge, hit at 1385 ns) and reads right at every corner in
+  the sign-off run. No other bench moves the current. Hand runs of the hits
+  deck at tt, tt header and netlist of signoff on commit 8a85303, with the
+  step between the code 0 and 15 centres moved nearer the hit:
+
+  ==========  =========  =====
+  Step        Before     Code
+              the hit
+  ==========  =========  =====
+  0 to 15     50 ns      13
+  0 to 15     100 ns     15
+  15 to 0     50 ns      2
+  15 to 0     100 ns     0
+  ==========  =========  =====
+
+  The copier needs that time to follow a full-scale step. The timing table
+  now begins with the 200 ns that hits applies.
+
+Raw detector edges at tt and ss_cold
+  The datasheet named ss_hot and ff_hot alone, from the near points 1/16 LSB
+  from a transition. Hand runs of the settle deck with its six near points
+  moved nearer the 11/12 transition (scripts/points.py on a patched copy,
+  the corner's header and netlist of signoff on commit 8a85303):
+
+  =======  ============  =====  =============================================
+  Corner   Input (LSB)   Code   Extra edges
+  =======  ============  =====  =============================================
+  tt       11.886        11     0
+  tt       11.894        11     1 (stage 2's yl rises and falls)
+  tt       11.896        11     1 (the same)
+  tt       11.898        11     1 (the same)
+  tt       11.900        12     0 (stage 2 slow, s2 latched)
+  tt       11.910        12     1 (stage 2's yhb)
+  ss_cold  11.86         11     2 (stage 2's yl, three edges)
+  ss_cold  11.88..11.96  12     0
+  =======  ============  =====  =============================================
+
+  The cause is the one of input_settled, a stage deciding on an input that
+  still moves. settles_once_near judges the 1/16 LSB points only, so its
+  zeros at tt and ss_cold say nothing nearer. The datasheet and the README
+  now name the settles-once statement as missed near transitions.
+
 Tool traps
 ----------
 

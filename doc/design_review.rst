@@ -396,3 +396,9 @@ ss_hot and the noise estimate.
      - Open.
      - ``stage_mismatch`` prints each copy's margin; the mean less 6 sigma
        is not yet printed.
+   * - 33
+     - The datasheet gave iin at 0.4 to 0.6 V, no steady time before the
+       hit, and raw detector edges at ss_hot and ff_hot only.
+     - medium: misleads front ends
+     - Corrected from the runs.
+     - ``copier_hold``, ``hits``; tt and ss_cold by hand.
